@@ -12,7 +12,11 @@ TEMP    ?= -40
 LEAVES  := lna_stage vga_stage bias_mirror gain_switch power_detector
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(LEAVES))
 
-.PHONY: all netlist logic typical corners mc testmode check clean
+BENCHES := sparam codes p1db testmode channel dc power
+CORNERS := typical slow_cold slow_hot fast_cold
+PIP_PACKAGES := numpy scipy scikit-rf matplotlib pytest
+
+.PHONY: all install netlist logic typical corners mc testmode test check clean
 
 all: netlist logic
 
@@ -29,6 +33,43 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	  --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o $(CURDIR)/build/xschem $< > build/xschem/$*.xschem.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "no subckt in $@"; exit 1; }
+
+# ----------------------------------------------------------------------------
+# Benches while designing (signoff sim runs one bench at a time)
+# ----------------------------------------------------------------------------
+
+typical: all
+	signoff sim $(CONFIG) sparam --corner typical
+	signoff sim $(CONFIG) codes --corner typical
+
+corners: all
+	for corner in $(CORNERS); do \
+	  for bench in $(BENCHES); do \
+	    signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; \
+	  done; \
+	done
+
+mc: all
+	signoff sim $(CONFIG) codes --corner typical --samples 30 --at vdd=$(VDD),temp=$(TEMP)
+
+testmode: all
+	signoff sim $(CONFIG) testmode --corner typical
+
+# ----------------------------------------------------------------------------
+# Tests and sign-off
+# ----------------------------------------------------------------------------
+
+install:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check $(PIP_PACKAGES)
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+# only SIGNOFF PASS is signed off; OPEN exits 0 with its open rows listed
+check: install all test
+	signoff run $(CONFIG)
+	@echo "---- signoff/pending ----"
+	@cat signoff/pending
 
 clean:
 	rm -rf build

@@ -80,6 +80,8 @@ def testmode(folder):
     _, values = read_real(folder / "readings.txt", 2)
     if values.shape[0] != len(CODES):
         raise BenchDataError("readings.txt must hold one row a code")
+    if np.any(np.abs(values) > 5):
+        raise BenchDataError("a det_out reading lies outside the supplies: a measure failed")
     return figures.detector_figures(values[:, 0], values[:, 1])
 
 

@@ -21,12 +21,12 @@ XL13N l1_outn  l1_tap1n coil l=0.25n
 XL12N l1_tap1n l1_tap2n coil l=1.0n
 XL11N l1_tap2n l1_tap3n coil l=2.0n
 
-XL23P rf_outp  l2_tap1p coil l={l23}
-XL22P l2_tap1p l2_tap2p coil l={l22}
-XL21P l2_tap2p l2_tap3p coil l={l21}
-XL23N rf_outn  l2_tap1n coil l={l23}
-XL22N l2_tap1n l2_tap2n coil l={l22}
-XL21N l2_tap2n l2_tap3n coil l={l21}
+XL23P rf_outp  l2_tap1p coil l=0.15n
+XL22P l2_tap1p l2_tap2p coil l=0.4n
+XL21P l2_tap2p l2_tap3p coil l=0.6n
+XL23N rf_outn  l2_tap1n coil l=0.15n
+XL22N l2_tap1n l2_tap2n coil l=0.4n
+XL21N l2_tap2n l2_tap3n coil l=0.6n
 
 * ----------------------------------------------------------------------------
 * Gain switch and detector
