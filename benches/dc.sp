@@ -34,18 +34,20 @@ Xrf rf_inp rf_inn rf_outp rf_outn iref det_out
 .control
 set filetype=ascii
 * the corner, then 2.75 V at 85 C, where the input pair sees its highest VCE
-foreach point corner hot
-  if $point eq hot
+foreach hot 0 1
+  if $hot > 0
     alterparam vdd = 2.75
-    option temp = 85
   end
   foreach det 0 1
     foreach code 0 1 2 3 4 5 6 7
       alterparam code = $code
       alterparam det = $det
       reset
+      if $hot > 0
+        option temp = 85
+      end
       op
-      write op_{$point}_det{$det}_code{$code}.raw
+      write op_hot{$hot}_det{$det}_code{$code}.raw
       destroy all
     end
   end

@@ -102,7 +102,7 @@ def channel(folder):
 
 
 TAILS = ("xrf.xcore.xlna.xq5", "xrf.xcore.xvga.xqt")
-INPUTS = tuple(f"xrf.xcore.{stage}.{device}" for stage in ("xlna", "xvga") for device in ("xq1", "xq2"))
+INPUTS = ("xrf.xcore.xlna.xq1", "xrf.xcore.xlna.xq2", "xrf.xcore.xvga.xqip", "xrf.xcore.xvga.xqin")
 
 
 def dc(folder):

@@ -2,18 +2,11 @@
 * licwave.spice   receive gain block with coils, gain switch, detector, logic
 * ============================================================================
 
-.subckt licwave_rf rf_inp rf_inn rf_outp rf_outn iref det_out
-+ seg0 seg1 seg2 seg3 seg4 seg5 seg6 det_en vdd vdd_logic vss
-
-Xcore rf_inp rf_inn iref
-+ sl0 sl1 sl2 sl3 sl4 sl5 sl6 sd0 sd1 sd2 sd3 sd4 sd5 sd6 vcas2
-+ l1_outp l1_outn l1_tap1p l1_tap1n l1_tap2p l1_tap2n l1_tap3p l1_tap3n
-+ rf_outp rf_outn l2_tap1p l2_tap1n l2_tap2p l2_tap2n l2_tap3p l2_tap3n
-+ vdd vss licwave_core
-
 * ----------------------------------------------------------------------------
 * Coils, collector end first
 * ----------------------------------------------------------------------------
+.subckt licwave_coils l1_outp l1_outn l1_tap1p l1_tap1n l1_tap2p l1_tap2n l1_tap3p l1_tap3n
++ rf_outp rf_outn l2_tap1p l2_tap1n l2_tap2p l2_tap2n l2_tap3p l2_tap3n
 XL13P l1_outp  l1_tap1p coil l=0.25n
 XL12P l1_tap1p l1_tap2p coil l=1.0n
 XL11P l1_tap2p l1_tap3p coil l=2.0n
@@ -27,6 +20,19 @@ XL21P l2_tap2p l2_tap3p coil l=0.6n
 XL23N rf_outn  l2_tap1n coil l=0.15n
 XL22N l2_tap1n l2_tap2n coil l=0.4n
 XL21N l2_tap2n l2_tap3n coil l=0.6n
+.ends licwave_coils
+
+.subckt licwave_rf rf_inp rf_inn rf_outp rf_outn iref det_out
++ seg0 seg1 seg2 seg3 seg4 seg5 seg6 det_en vdd vdd_logic vss
+
+Xcore rf_inp rf_inn iref
++ sl0 sl1 sl2 sl3 sl4 sl5 sl6 sd0 sd1 sd2 sd3 sd4 sd5 sd6 vcas2
++ l1_outp l1_outn l1_tap1p l1_tap1n l1_tap2p l1_tap2n l1_tap3p l1_tap3n
++ rf_outp rf_outn l2_tap1p l2_tap1n l2_tap2p l2_tap2n l2_tap3p l2_tap3n
++ vdd vss licwave_core
+
+Xcoil l1_outp l1_outn l1_tap1p l1_tap1n l1_tap2p l1_tap2n l1_tap3p l1_tap3n
++ rf_outp rf_outn l2_tap1p l2_tap1n l2_tap2p l2_tap2n l2_tap3p l2_tap3n licwave_coils
 
 * ----------------------------------------------------------------------------
 * Gain switch and detector

@@ -1,0 +1,72 @@
+licwave load bench
+* ============================================================================
+* load.sp   differential impedance of both damped loads, top code
+* ============================================================================
+.include $ROOT/spice/licwave.spice
+
+Vdd   vdd       0 {vdd}
+Vdl   vdd_logic 0 {vdd_logic}
+Iref  0 iref      {iref}
+Vs0   seg0 0 {vdd_logic}
+Vs1   seg1 0 {vdd_logic}
+Vs2   seg2 0 {vdd_logic}
+Vs3   seg3 0 {vdd_logic}
+Vs4   seg4 0 {vdd_logic}
+Vs5   seg5 0 {vdd_logic}
+Vs6   seg6 0 {vdd_logic}
+Vden  det_en 0 0
+
+* 100 ohm source on the input, the output left open but for its 40 fF
+Rsp   rf_inp 0 50
+Rsn   rf_inn 0 50
+Cl3   rf_outp 0 40f
+Cl4   rf_outn 0 40f
+Rdet  det_out 0 1meg
+Cdet  det_out 0 10p
+
+* unit test current into each collector node, one pair at a time
+I1p   0 l1_outp dc 0 ac 0
+I1n   0 l1_outn dc 0 ac 0
+I2p   0 rf_outp dc 0 ac 0
+I2n   0 rf_outn dc 0 ac 0
+
+* licwave_rf opened up so that the first stage's collectors can be reached
+Xcore rf_inp rf_inn iref
++ sl0 sl1 sl2 sl3 sl4 sl5 sl6 sd0 sd1 sd2 sd3 sd4 sd5 sd6 vcas2
++ l1_outp l1_outn l1_tap1p l1_tap1n l1_tap2p l1_tap2n l1_tap3p l1_tap3n
++ rf_outp rf_outn l2_tap1p l2_tap1n l2_tap2p l2_tap2n l2_tap3p l2_tap3n
++ vdd 0 licwave_core
+Xcoil l1_outp l1_outn l1_tap1p l1_tap1n l1_tap2p l1_tap2n l1_tap3p l1_tap3n
++ rf_outp rf_outn l2_tap1p l2_tap1n l2_tap2p l2_tap2n l2_tap3p l2_tap3n licwave_coils
+Xsw seg0 seg1 seg2 seg3 seg4 seg5 seg6 vcas2 iref vdd_logic
++ sl0 sl1 sl2 sl3 sl4 sl5 sl6 sd0 sd1 sd2 sd3 sd4 sd5 sd6 vdd 0 gain_switch
+Xdet rf_outp rf_outn det_en iref vdd_logic det_out vdd 0 power_detector
+
+.control
+save v(l1_outp) v(l1_outn) v(rf_outp) v(rf_outn)
+alter @i1p[acmag] = 0.5
+alter @i1n[acmag] = 0.5
+alter @i1n[acphase] = 180
+ac lin 119 1e9 60e9
+let z1 = v(l1_outp) - v(l1_outn)
+let z1m = mag(z1)
+wrdata zload1.txt z1
+meas ac z1_8g find z1m at=8e9
+meas ac z1_14g find z1m at=14e9
+meas ac z1_20g find z1m at=20e9
+meas ac z1_max max z1m
+destroy all
+alter @i1p[acmag] = 0
+alter @i1n[acmag] = 0
+alter @i2p[acmag] = 0.5
+alter @i2n[acmag] = 0.5
+alter @i2n[acphase] = 180
+ac lin 119 1e9 60e9
+let z2 = v(rf_outp) - v(rf_outn)
+wrdata zload2.txt z2
+let r2 = real(z2)/2
+let z2m = mag(z2)
+meas ac z2_14g_real_side find r2 at=14e9
+meas ac z2_max max z2m
+.endc
+.end
