@@ -35,6 +35,18 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	@grep -q '^\.subckt $* ' $@ || { echo "no subckt in $@"; exit 1; }
 
 # ----------------------------------------------------------------------------
+# Test-access register as sg13g2 cells
+# ----------------------------------------------------------------------------
+
+logic: build/logic/licwave_tar.spice
+
+# abc hangs where TMPDIR is long, so it is pinned
+build/logic/licwave_tar.spice: rtl/licwave_tar.sv logic/synth.tcl logic/netlist_to_spice.py
+	@mkdir -p build/logic
+	TMPDIR=/tmp yosys -q -l build/logic/synth.log -c logic/synth.tcl
+	$(PYTHON) logic/netlist_to_spice.py build/logic/licwave_tar.json $@
+
+# ----------------------------------------------------------------------------
 # Benches while designing (signoff sim runs one bench at a time)
 # ----------------------------------------------------------------------------
 

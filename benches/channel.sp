@@ -7,12 +7,16 @@ licwave channel bench
 * -40 dBm available, well inside the linear range
 .param emf={sqrt(0.8*pwr(10, -40/10))}
 
+* The input bases charge through their 2 kohm bias resistors, about 5 ns, so
+* the top code is read at 29.4 to 30 ns. The code pins fall at 30 ns and the
+* lowest code is read at 37.4 to 38 ns. The tone is gated off in between.
+
 Vdd   vdd       0 pwl(0 0 1n {vdd})
 Vdl   vdd_logic 0 pwl(0 0 1n {vdd_logic})
 Iref  0 iref      pwl(0 0 1n {iref})
 
-* code 7 until 7 ns, then code 0; reset released at 2 ns
-Vcode code 0 pwl(0 0 1n {vdd_logic} 7n {vdd_logic} 7.1n 0)
+* code 7 until 30 ns, then code 0; reset released at 2 ns
+Vcode code 0 pwl(0 0 1n {vdd_logic} 30n {vdd_logic} 30.1n 0)
 Rc0   code code_in0 100
 Rc1   code code_in1 100
 Rc2   code code_in2 100
@@ -22,14 +26,12 @@ Rsclk sclk  0 100
 Rsdat sdata 0 100
 Rsld  sload 0 100
 
-Vsp   sp 0 dc 0 sin(0 {emf/2} 14e9)
-Vsn   sn 0 dc 0 sin(0 {emf/2} 14e9 0 0 180)
+Vgate gate 0 pwl(0 0 20n 0 20.1n 1 30n 1 30.1n 0 33n 0 33.1n 1)
+Bsp   sp 0 v = {emf/2}*sin(2*pi*14e9*time)*v(gate)
+Bsn   sn 0 v = {-emf/2}*sin(2*pi*14e9*time)*v(gate)
 Rp1   sp rf_inp 50
 Rp2   sn rf_inn 50
-Cb3   rf_outp o3 1n
-Cb4   rf_outn o4 1n
-Rp3   o3 0 50
-Rp4   o4 0 50
+Rload rf_outp rf_outn 100
 Cl3   rf_outp 0 40f
 Cl4   rf_outn 0 40f
 Rdet  det_out 0 1meg
@@ -39,13 +41,12 @@ Xdut rf_inp rf_inn rf_outp rf_outn iref det_out
 + code_in0 code_in1 code_in2 sclk sdata sload rst_n vdd vdd_logic 0 licwave
 
 .control
-save v(o3) v(o4) v(sp) v(sn)
-tran 1p 11n 0 1p
-let vout = v(o3)-v(o4)
+save v(rf_outp) v(rf_outn) v(sp) v(sn)
+tran 5p 38n 0 5p
+let vout = v(rf_outp)-v(rf_outn)
 let vemf = v(sp)-v(sn)
-linearize vout vemf
 wrdata channel.txt vout vemf
-let rf_time_ns = 11
+let rf_time_ns = 15
 print rf_time_ns
 .endc
 .end

@@ -86,7 +86,7 @@ def testmode(folder):
 
 
 # each window ends just before the code pins change, or at the end of the run
-CHANNEL_WINDOWS = {TOP_CODE: 7.0e-9, 0: 11.0e-9}
+CHANNEL_WINDOWS = {TOP_CODE: 30.0e-9, 0: 38.0e-9}
 
 
 def channel(folder):

@@ -28,13 +28,13 @@ C {sg13g2_pr/rppd.sym} 300 -200 0 0 {name=RSP w=1e-6 l=5.5e-6 model=rppd body=vs
 C {lab_pin.sym} 300 -230 0 0 {name=l13 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 300 -170 0 0 {name=l14 sig_type=std_logic lab=sp}
 T {1.5 kohm, keeps the sinks under 1.5 V} 370 -160 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 -200 0 0 {name=PD w=16e-6 l=1e-6 ng=4 m=4 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 -200 0 0 {name=PD w=8e-6 l=0.5e-6 ng=2 m=4 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -230 0 1 {name=l15 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 580 -200 0 0 {name=l16 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 620 -170 0 1 {name=l17 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 620 -200 0 1 {name=l18 sig_type=std_logic lab=vdd}
 T {4 units of 50 uA, thick oxide} 670 -160 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 -200 0 0 {name=PT1 w=16e-6 l=1e-6 ng=4 m=10 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 -200 0 0 {name=PT1 w=8e-6 l=0.5e-6 ng=2 m=10 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 -230 0 1 {name=l19 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 880 -200 0 0 {name=l20 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 920 -170 0 1 {name=l21 sig_type=std_logic lab=vtail1}
@@ -50,7 +50,7 @@ C {sg13g2_pr/rppd.sym} 900 200 0 0 {name=RT1 w=2e-6 l=0.7e-6 model=rppd body=vss
 C {lab_pin.sym} 900 170 0 0 {name=l27 sig_type=std_logic lab=et1}
 C {lab_pin.sym} 900 230 0 0 {name=l28 sig_type=std_logic lab=vss}
 T {126 ohm, ten times RE} 970 240 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -200 0 0 {name=PT2 w=16e-6 l=1e-6 ng=4 m=10 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -200 0 0 {name=PT2 w=8e-6 l=0.5e-6 ng=2 m=10 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -230 0 1 {name=l29 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1180 -200 0 0 {name=l30 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 1220 -170 0 1 {name=l31 sig_type=std_logic lab=vtail2}
@@ -65,7 +65,7 @@ T {replica of the Nx=12 tail} 1270 40 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/rppd.sym} 1200 200 0 0 {name=RT2 w=2e-6 l=0.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 170 0 0 {name=l37 sig_type=std_logic lab=et2}
 C {lab_pin.sym} 1200 230 0 0 {name=l38 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 -200 0 0 {name=PB1 w=16e-6 l=1e-6 ng=4 m=5 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 -200 0 0 {name=PB1 w=8e-6 l=0.5e-6 ng=2 m=5 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 -230 0 1 {name=l39 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1480 -200 0 0 {name=l40 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 1520 -170 0 1 {name=l41 sig_type=std_logic lab=vb1}
@@ -81,7 +81,7 @@ C {sg13g2_pr/rppd.sym} 1500 200 0 0 {name=RB1 w=1e-6 l=6.7e-6 model=rppd body=vs
 C {lab_pin.sym} 1500 170 0 0 {name=l47 sig_type=std_logic lab=eb1}
 C {lab_pin.sym} 1500 230 0 0 {name=l48 sig_type=std_logic lab=vss}
 T {1.8 kohm, 0.45 V tail room} 1570 240 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1800 -200 0 0 {name=PB2 w=16e-6 l=1e-6 ng=4 m=5 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 -200 0 0 {name=PB2 w=8e-6 l=0.5e-6 ng=2 m=5 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 -230 0 1 {name=l49 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1780 -200 0 0 {name=l50 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 1820 -170 0 1 {name=l51 sig_type=std_logic lab=vb2}
@@ -111,19 +111,21 @@ T {200 uA} 2170 240 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/rppd.sym} 2100 400 0 0 {name=RC1E[1:0] w=1e-6 l=3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2100 370 0 0 {name=l67 sig_type=std_logic lab=ec1}
 C {lab_pin.sym} 2100 430 0 0 {name=l68 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 2400 -200 0 0 {name=RC2 w=2e-6 l=7.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2400 -200 0 0 {name=RC2 w=4e-6 l=2.81e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2400 -230 0 0 {name=l69 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2400 -170 0 0 {name=l70 sig_type=std_logic lab=vcas2}
-T {one node for every on level} 2470 -160 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/rppd.sym} 2400 0 0 0 {name=RC2B w=1e-6 l=24.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {200 ohm, stiff for code changes} 2470 -160 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/rppd.sym} 2400 0 0 0 {name=RC2B w=2e-6 l=8.96e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2400 -30 0 0 {name=l71 sig_type=std_logic lab=vcas2}
 C {lab_pin.sym} 2400 30 0 0 {name=l72 sig_type=std_logic lab=sc2}
-C {sg13g2_pr/npn13G2.sym} 2400 200 0 0 {name=QC2[1:0] model=npn13G2 spiceprefix=X Nx=1}
+T {1.2 kohm, sinks stay under 1.5 V} 2470 40 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/npn13G2.sym} 2400 200 0 0 {name=QC2[9:0] model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 2420 170 0 1 {name=l73 sig_type=std_logic lab=sc2}
 C {lab_pin.sym} 2380 200 0 0 {name=l74 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 2420 230 0 1 {name=l75 sig_type=std_logic lab=ec2}
 C {lab_pin.sym} 2420 200 0 1 {name=l76 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 2400 400 0 0 {name=RC2E[1:0] w=1e-6 l=3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {1 mA} 2470 240 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/rppd.sym} 2400 400 0 0 {name=RC2E[9:0] w=1e-6 l=3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2400 370 0 0 {name=l77 sig_type=std_logic lab=ec2}
 C {lab_pin.sym} 2400 430 0 0 {name=l78 sig_type=std_logic lab=vss}
 C {iopin.sym} -400 -400 0 0 {name=p79 lab=iref}
