@@ -13,7 +13,7 @@ LEAVES  := lna_stage vga_stage bias_mirror gain_switch power_detector
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(LEAVES))
 
 BENCHES := sparam codes p1db testmode channel dc power
-CORNERS := typical slow_cold slow_hot fast_cold
+CORNERS := typical,slow_cold,slow_hot,fast_cold
 PIP_PACKAGES := numpy scipy scikit-rf matplotlib pytest
 
 .PHONY: all install netlist logic typical corners mc testmode test check clean
@@ -55,11 +55,7 @@ typical: all
 	signoff sim $(CONFIG) codes --corner typical
 
 corners: all
-	for corner in $(CORNERS); do \
-	  for bench in $(BENCHES); do \
-	    signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; \
-	  done; \
-	done
+	signoff sim $(CONFIG) $(BENCHES) --corner $(CORNERS)
 
 mc: all
 	signoff sim $(CONFIG) codes --corner typical --samples 30 --at vdd=$(VDD),temp=$(TEMP)

@@ -37,7 +37,7 @@ Xrf rf_inp rf_inn rf_outp rf_outn iref det_out
 
 .control
 save v(rf_outp) v(rf_outn) v(sp) v(sn)
-foreach pin -45 -36 -33 -31 -30 -29 -28 -27 -26 -25 -24 -23 -22 -21 -20
+foreach pin -45 -37 -35 -33 -31 -29 -27 -25 -23
   alterparam pin = $pin
   reset
   tran 1p 2n 1.4n 1p

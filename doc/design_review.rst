@@ -124,8 +124,10 @@ The second reading gave four more cases, listed below.
      - The detector follower's VCE rises by the whole reading, which the
        operating-point check never sees.
      - high
-     - See the detector section of the datasheet.
-     - testmode bench
+     - The follower has a current-sensing pull-down and a clamp on its
+       collector, so its VCE stays at or under 1.24 V with the top code's
+       reading applied at every corner (detector transient, schematic).
+     - testmode bench; the detector's own transient for the VCE
    * - S3
      - The input pair's highest VCE is at 2.75 V and 85 C, which no corner
        runs.
@@ -136,5 +138,7 @@ The second reading gave four more cases, listed below.
    * - S4
      - det_out has no room for the top two readings at 2.25 V and -40 C.
      - high
-     - See the detector section of the datasheet.
+     - A copy of the pair current is taken out of the load, so det_out
+       rests at 0.84 V at slow_cold and the top reading of 279 mV still fits
+       (detector transient, schematic).
      - testmode bench at slow_cold
