@@ -12,29 +12,29 @@ Vdl   vdd_logic 0 {vdd_logic}
 Iref  0 iref      {iref}
 
 * ----------------------------------------------------------------------------
-* Register sequence, 26 ns windows
+* Register sequence, 50 ns windows
 * ----------------------------------------------------------------------------
 * The window is a whole number of sclk periods, so every window sees the same
-* clock phase. Each sends five sclk pulses, rising at 0.9, 2.9, 4.9, 6.9 and 8.9 ns,
-* which shift force, det_en and the code MSB first, and loads the shadow at
-* 10 ns. Two windows at code 7 come first, since det_out takes about 50 ns to
-* settle after det_en rises. The code windows, 7 down to 0, read the
-* zero-input value from 13 to 15.5 ns and the tone from 23 to 24 ns.
+* clock phase. Each sends five sclk pulses, rising at 0.9, 2.9, 4.9, 6.9 and
+* 8.9 ns, which shift force, det_en and the code MSB first, and loads the
+* shadow at 10 ns. A code change kicks det_out through the output's common
+* mode for about 20 ns, so the zero-input value is read at 36 to 38.5 ns and
+* the tone from 46 to 47 ns. One window at code 7 comes first, since det_out
+* takes about 50 ns to settle after det_en rises.
 Vrst  rstd  0 pwl(0 0 2n 0 2.1n {vdd_logic})
 Vfree free  0 pulse(0 {vdd_logic} 0.9n 0.1n 0.1n 0.9n 2n)
-Vbrst burst 0 pulse(0 1 4n 0.1n 0.1n 9.8n 26n)
+Vbrst burst 0 pulse(0 1 4n 0.1n 0.1n 9.8n 50n)
 Bclk  clkd  0 v = v(free)*v(burst)
-Vld   loadd 0 pulse(0 {vdd_logic} 14n 0.1n 0.1n 1.9n 26n)
-* sdata: per window at 4 + 26 k ns, bit j from 2 j to 2 j + 2 ns
-Vdat  datad 0 pwl(0n 0 4n 0 4.1n {vdd_logic} 14n {vdd_logic} 14.1n 0 30n 0 30.1n {vdd_logic}
-+ 40n {vdd_logic} 40.1n 0 56n 0 56.1n {vdd_logic} 66n {vdd_logic} 66.1n 0 82n 0
-+ 82.1n {vdd_logic} 90n {vdd_logic} 90.1n 0 108n 0 108.1n {vdd_logic} 114n {vdd_logic}
-+ 114.1n 0 116n 0 116.1n {vdd_logic} 118n {vdd_logic} 118.1n 0 134n 0 134.1n {vdd_logic}
-+ 140n {vdd_logic} 140.1n 0 160n 0 160.1n {vdd_logic} 164n {vdd_logic} 164.1n 0 166n 0
-+ 166.1n {vdd_logic} 170n {vdd_logic} 170.1n 0 186n 0 186.1n {vdd_logic} 190n {vdd_logic}
-+ 190.1n 0 192n 0 192.1n {vdd_logic} 194n {vdd_logic} 194.1n 0 212n 0 212.1n {vdd_logic}
-+ 216n {vdd_logic} 216.1n 0 220n 0 220.1n {vdd_logic} 222n {vdd_logic} 222.1n 0 238n 0
-+ 238.1n {vdd_logic} 242n {vdd_logic} 242.1n 0)
+Vld   loadd 0 pulse(0 {vdd_logic} 14n 0.1n 0.1n 1.9n 50n)
+* sdata: per window at 4 + 50 k ns, bit j from 2 j to 2 j + 2 ns
+Vdat  datad 0 pwl(0n 0 4n 0 4.1n {vdd_logic} 14n {vdd_logic} 14.1n 0 54n 0 54.1n {vdd_logic}
++ 64n {vdd_logic} 64.1n 0 104n 0 104.1n {vdd_logic} 112n {vdd_logic} 112.1n 0 154n 0
++ 154.1n {vdd_logic} 160n {vdd_logic} 160.1n 0 162n 0 162.1n {vdd_logic} 164n {vdd_logic}
++ 164.1n 0 204n 0 204.1n {vdd_logic} 210n {vdd_logic} 210.1n 0 254n 0 254.1n {vdd_logic}
++ 258n {vdd_logic} 258.1n 0 260n 0 260.1n {vdd_logic} 264n {vdd_logic} 264.1n 0 304n 0
++ 304.1n {vdd_logic} 308n {vdd_logic} 308.1n 0 310n 0 310.1n {vdd_logic} 312n {vdd_logic}
++ 312.1n 0 354n 0 354.1n {vdd_logic} 358n {vdd_logic} 358.1n 0 362n 0 362.1n {vdd_logic}
++ 364n {vdd_logic} 364.1n 0 404n 0 404.1n {vdd_logic} 408n {vdd_logic} 408.1n 0)
 Rrst  rstd  rst_n 100
 Rclk  clkd  sclk  100
 Rld   loadd sload 100
@@ -44,9 +44,9 @@ Rc1   code_in1 0 100
 Rc2   code_in2 0 100
 
 * ----------------------------------------------------------------------------
-* Tone, on from 16 to 24 ns of each code window
+* Tone, on from 39 to 47 ns of each code window
 * ----------------------------------------------------------------------------
-Vgate gate 0 pulse(0 1 72n 0.1n 0.1n 7.9n 26n)
+Vgate gate 0 pulse(0 1 93n 0.1n 0.1n 7.9n 50n)
 Bsp   sp 0 v = {emf/2}*sin(2*pi*14e9*time)*v(gate)
 Bsn   sn 0 v = {-emf/2}*sin(2*pi*14e9*time)*v(gate)
 Rp1   sp rf_inp 50
@@ -62,14 +62,14 @@ Xdut rf_inp rf_inn rf_outp rf_outn iref det_out
 
 .control
 save v(det_out)
-tran 10p 264n 0 40p
+tran 10p 454n 0 40p
 wrdata det_out.txt v(det_out)
 foreach code 7 6 5 4 3 2 1 0
-  let start = 4e-9 + 26e-9*(9 - $code)
-  let z1 = start + 13e-9
-  let z2 = start + 15.5e-9
-  let t1 = start + 23e-9
-  let t2 = start + 24e-9
+  let start = 4e-9 + 50e-9*(8 - $code)
+  let z1 = start + 36e-9
+  let z2 = start + 38.5e-9
+  let t1 = start + 46e-9
+  let t2 = start + 47e-9
   * a failed meas keeps its old value, so an absurd one is set first
   let zread{$code} = 1e3
   let tread{$code} = 1e3
