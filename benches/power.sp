@@ -31,8 +31,10 @@ Xdut rf_inp rf_inn rf_outp rf_outn iref det_out
 .control
 save i(vdd) i(vdl) v(vdd) v(vdd_logic)
 tran 20p 30n
-meas tran pvdd avg par('-i(vdd)*v(vdd)') from=20n to=30n
-meas tran plogic avg par('-i(vdl)*v(vdd_logic)') from=20n to=30n
+let pdd = -i(vdd)*v(vdd)
+let plg = -i(vdl)*v(vdd_logic)
+meas tran pvdd avg pdd from=20n to=30n
+meas tran plogic avg plg from=20n to=30n
 let total_mw = 1e3*(pvdd + plogic)
 print total_mw
 .endc

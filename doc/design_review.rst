@@ -26,15 +26,16 @@ The first reading gave the cases in the table below.
      - OP1dB budgeted from saturation. An undegenerated pair compresses 1 dB
        at 0.64 of its tail, so 6 mA into 28 ohm a side gives -12.4 dBm.
      - high
-     - Gain-stage load of at least 250 ohm real a side at 14 GHz, 42 ohm in
-       all with the 100 ohm load.
+     - Planned: gain-stage load of at least 250 ohm real a side at 14 GHz.
+       As integrated the load is lower, and op1db is -9.05 dBm at typical
+       and -10.45 dBm at slow_hot, a listed miss. The tail goes to 7 mA next.
      - p1db bench, op1db row, four corners
    * - R2
      - One instance a share: the kit's 10 % area draw per instance puts 23 to
        30 % of samples under a 15 dB range.
      - high
      - Shares built from Nx = 1 unit instances, 7 fixed and 2, 3, 4, 5, 7,
-       9, 12 a side.
+       9, 12 a side, 182 units in all, each its own instance.
      - codes bench, gain_step_min, gain_step_max, gain_range, 30 samples at
        2.25 V and -40 C
    * - R3
@@ -59,8 +60,10 @@ The first reading gave the cases in the table below.
    * - R6
      - det_out into 10 pF and eight codes at 14 GHz overrun the run limit.
      - high
-     - Follower on det_out; testmode gates its tone off while shifting, about
-       17 ns of tone a code.
+     - Follower with a current-sensing pull-down on det_out; testmode gates
+       its tone off while shifting, 8 ns of tone a code (64 ns in all), and
+       the channel bench 15 ns. The 8 ns window proved too short for the
+       low-code readings, which stay listed as misses.
      - testmode and channel print rf_time_ns
    * - R7
      - Gain-stage gain budgeted from IC/VT; with re, rb and the emitter-node
@@ -83,7 +86,10 @@ The first reading gave the cases in the table below.
    * - R10
      - The CI time budget left out extraction and the fault reruns.
      - medium
-     - Budget restated at about 50 CPU minutes.
+     - Budget restated at about 50 CPU minutes. The benches as built cost
+       more: the register's 456 MOS and the gain switch add about 7 ms to
+       every Newton iteration of a transient, and one sign-off run took
+       about an hour of wall time on 8 cores.
      - CI wall time of each run
    * - R11
      - A mirror output sinking from a node near vdd sees 2.1 V.

@@ -17,8 +17,9 @@ from .post import CODES, four_port
 from .spdata import read_complex, read_real
 
 
-def load_plot(folder, out):
+def load_plot(folder, out, title):
     fig, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5), sharex=True)
+    fig.suptitle(title, fontsize=9)
     for name, label in (("zload1.txt", "input stage"), ("zload2.txt", "gain stage")):
         f, z = read_complex(folder / name, 1)
         top.plot(f / 1e9, np.abs(z[:, 0]), label=label)
@@ -34,8 +35,9 @@ def load_plot(folder, out):
     fig.savefig(out, dpi=90)
 
 
-def gain_plot(folder, out):
+def gain_plot(folder, out, title):
     fig, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5), sharex=True)
+    fig.suptitle(title, fontsize=9)
     for code in CODES:
         f, s4 = four_port(folder, code)
         sdd, _ = rf.mixed_mode(s4)
@@ -64,8 +66,9 @@ def main(argv=None):
     parser.add_argument("plot", choices=sorted(PLOTS))
     parser.add_argument("folder")
     parser.add_argument("out")
+    parser.add_argument("--title", default="", help="the run and view that made the data")
     args = parser.parse_args(argv)
-    PLOTS[args.plot](Path(args.folder), Path(args.out))
+    PLOTS[args.plot](Path(args.folder), Path(args.out), args.title)
     return 0
 
 
