@@ -7,10 +7,11 @@ on a test pin, and a three-wire test-access register that lets a production
 tester force every code.
 
 The input stage is a differential cascode with an HBT tail, matched to 100 ohm
-by rppd and cap_cmim shunt feedback. Its load is a multi-section damped load:
-three series coils ending in an rppd resistor at the supply, with series-RC
-shunts across the two sections nearest the supply, so that the load impedance
-rises across the band and every resonance stays damped. The gain stage uses
+by rppd and cap_cmim shunt feedback. Its load, the multi-section damped load,
+is the technique that sets the design apart. Three series coils end in an rppd
+resistor at the supply, and series-RC shunts sit across the two sections
+nearest the supply, so that the load impedance rises across the band and its
+resonances are damped. The gain stage uses
 the same load, rescaled, and splits its cascode into a fixed share and seven
 unequal steering segments built from equal Nx = 1 unit devices.
 
@@ -29,7 +30,50 @@ sload rst_n ---+        |  det_en ------------------------+
 
 ## 1 Results
 
-RESULTS_TABLE
+All figures below come from the schematic: the `signoff run` of commit 726206b
+on a clean clone on 2026-12-19, every analog block as transistors, at the four
+corners of the locked limits (typical 2.5 V 27 C, slow_cold 2.25 V -40 C,
+slow_hot 2.25 V 85 C, fast_cold 2.75 V -40 C). The code rows are 30
+fixed-seed mismatch samples at 2.25 V and -40 C. No layout is drawn yet, so
+no figure is from an extracted layout. The power figure comes from
+`signoff sim signoff/licwave.toml power --corner typical` after its bench was
+mended, because that run gave no value.
+
+| Row | Limit | Worst | Where | Best | Status |
+|---|---|---|---|---|---|
+| Gain, top code, 8 to 20 GHz | at least 14 dB | 17.76 dB | slow_hot | 25.59 dB | met |
+| Gain ripple, top code | at most 3 dB | 3.31 dB | slow_hot | 1.48 dB | missed, pending |
+| Noise figure from .noise, 8 to 20 GHz | at most 5.5 dB | 4.40 dB | slow_hot | 2.38 dB | met |
+| Input return loss, every code | at most -8 dB | -8.33 dB | slow_hot | -13.68 dB | met |
+| Noise figure at 14 GHz (stretch) | at most 4.5 dB | 4.29 dB | slow_hot | 2.35 dB | met |
+| Phase spread over the codes at 14 GHz (stretch) | at most 5 deg | 0.86 deg | slow_hot | 0.53 deg | met |
+| Rollett k, differential, 1 to 60 GHz | at least 1 | 58.8 | fast_cold | 157.8 | met |
+| mu, differential | at least 1 | 1.033 | fast_cold | 1.043 | met |
+| Rollett k, common mode | at least 1 | 1277 | fast_cold | 1423 | met |
+| mu, common mode | at least 1 | 1.039 | fast_cold | 1.045 | met |
+| Smallest gain step at 14 GHz | at least 1.5 dB | 1.96 dB | sample 16 | 2.36 dB | met |
+| Largest gain step at 14 GHz | at most 3 dB | 2.64 dB | sample 5 | 2.47 dB | met |
+| Gain range at 14 GHz | at least 15 dB | 16.55 dB | sample 28 | 17.41 dB | met |
+| Output 1 dB compression at 14 GHz | at least -10 dBm | -10.45 dBm | slow_hot | -8.04 dBm | missed, pending |
+| Detector cut for one code step | at least 25 % | 0 % | slow_hot | 44.1 % | missed, pending |
+| Detector reading at the lowest code | at least 2 mV | -1.02 mV | slow_hot | 4.11 mV | missed, pending |
+| Power at 2.5 V | at most 60 mW | 35.1 mW | typical | | met |
+| Greatest HBT collector-emitter voltage | at most 1.5 V | 1.487 V | fast_cold | 1.435 V | met |
+| Whole channel from power-up, top code | at least 14 dB | 19.32 dB | slow_hot | 26.12 dB | met |
+| Whole channel, top to lowest code | at least 15 dB | 16.81 dB | typical | | met |
+| Register bench mismatches | 0 | 0 | | | met |
+| Register outputs unknown after reset | 0 | 0 | | | met |
+| Model against schematic | at most 0.5 dB | | | | not built, pending |
+| Register flow: route, setup, hold | 0, at least 0, at least 0 | | | | not built, pending |
+
+The curves below are from the schematic at the typical corner. The first is
+from the sparam bench of the same sign-off run, and the second from the load
+bench run on the same day, with the output open but for its 40 fF. With the
+100 ohm load in place the gain stage's peak near 10 GHz is damped.
+
+![Gain at each code, input match and noise figure](doc/plots/gain_typical.png)
+
+![Differential collector impedance of both stages](doc/plots/load_typical.png)
 
 ## 2 Use
 
@@ -73,6 +117,13 @@ The kit is read from `$PDK_ROOT/ihp-sg13g2`.
 ## 5 Pending
 
 Every row that is missed and every part not built yet is listed in
-`signoff/pending`, which `make check` prints. The Python model, the
-OpenROAD flow of the register, the drawn and extracted core and their planted
-faults are not built yet.
+`signoff/pending`, with its best figure and its reason, and `make check`
+prints it. The misses are the gain ripple and the compression point at
+slow_hot and the detector rows. The Python model, the OpenROAD flow of the
+register, the drawn and extracted core and the planted faults that go with
+them are not built yet, so `make model`, `make core` and `make datasheet` do
+not exist yet either.
+
+Two planted faults are in place: a stage-one feedback crossed to the opposite
+base (it must fail input_match) and a thermometer decoder off by one (it must
+fail logic_bench).
