@@ -28,7 +28,8 @@ The first reading gave the cases in the table below.
      - high
      - Planned: gain-stage load of at least 250 ohm real a side at 14 GHz.
        As integrated the load is lower, and op1db is -9.05 dBm at typical
-       and -10.45 dBm at slow_hot, a listed miss. The tail goes to 7 mA next.
+       and -10.45 dBm at slow_hot in the sign-off run (schematic), a listed
+       miss. The tail goes to 7 mA next.
      - p1db bench, op1db row, four corners
    * - R2
      - One instance a share: the kit's 10 % area draw per instance puts 23 to
