@@ -56,8 +56,8 @@ def codes(folder):
     return figures.step_figures(gains)
 
 
-def _tone_pair(path, periods):
-    time, values = read_real(path, 2)
+def _tone_pair(time, values, periods):
+    """Tone amplitudes of the output and the source EMF columns."""
     out = figures.tone_amplitude(time, values[:, 0], TONE, periods)
     emf = figures.tone_amplitude(time, values[:, 1], TONE, periods)
     return out, emf
@@ -69,7 +69,7 @@ def p1db(folder):
     if len(files) < 4:
         raise BenchDataError("fewer than four drive levels in the compression sweep")
     for path in files:
-        out, emf = _tone_pair(path, 8)
+        out, emf = _tone_pair(*read_real(path, 2), 8)
         # available power of a 100 ohm differential source of EMF amplitude emf
         pin.append(10 * np.log10(emf ** 2 / (8 * SOURCE_OHM) / 1e-3))
         pout.append(figures.dbm_of_differential_peak(out))
@@ -94,8 +94,7 @@ def channel(folder):
     gains = {}
     for code, end in CHANNEL_WINDOWS.items():
         keep = time <= end * (1 + 1e-9)
-        out = figures.tone_amplitude(time[keep], values[keep, 0], TONE, 8)
-        emf = figures.tone_amplitude(time[keep], values[keep, 1], TONE, 8)
+        out, emf = _tone_pair(time[keep], values[keep], 8)
         # the 100 ohm load and the 100 ohm source: 6 dB between EMF and matched input
         gains[code] = 20 * np.log10(2 * out / emf)
     return {"gain_top_db": gains[TOP_CODE], "gain_range_db": gains[TOP_CODE] - gains[0]}
