@@ -21,23 +21,21 @@ Vsdat sdata     0 0
 Vsld  sload     0 0
 
 * ----------------------------------------------------------------------------
-* Ports, 50 ohm a side, noiseless so that .noise counts the amplifier alone
+* Ports, 50 ohm a side
 * ----------------------------------------------------------------------------
-* the balanced drive vnin rides on the two input ports for .noise
+* The sp analysis terminates each port in its z0, which makes no noise, so
+* .noise counts the amplifier alone. The balanced drive vnin rides on the two
+* input ports for .noise.
 Vnin  nin 0 dc 0 ac 0
-Vp1   s1 0  dc 0 ac 0
-Ebp   b1 s1 nin 0 0.5
-Rp1   b1 rf_inp 50 noisy=0
-Vp2   s2 0  dc 0 ac 0
-Ebn   b2 s2 nin 0 -0.5
-Rp2   b2 rf_inn 50 noisy=0
+Vp1   s1 0  dc 0 ac 0 portnum 1 z0 50
+Ebp   rf_inp s1 nin 0 0.5
+Vp2   s2 0  dc 0 ac 0 portnum 2 z0 50
+Ebn   rf_inn s2 nin 0 -0.5
 
-Vp3   s3 0  dc 0 ac 0
-Rp3   s3 o3 50 noisy=0
-Cb3   o3 rf_outp 1n
-Vp4   s4 0  dc 0 ac 0
-Rp4   s4 o4 50 noisy=0
-Cb4   o4 rf_outn 1n
+Vp3   s3 0  dc 0 ac 0 portnum 3 z0 50
+Cb3   s3 rf_outp 1n
+Vp4   s4 0  dc 0 ac 0 portnum 4 z0 50
+Cb4   s4 rf_outn 1n
 
 * next-stage load, 40 fF a side, and the tester's load on det_out
 Cl3   rf_outp 0 40f
@@ -49,31 +47,18 @@ Xdut rf_inp rf_inn rf_outp rf_outn iref det_out
 + code_in0 code_in1 code_in2 sclk sdata sload rst_n vdd vdd_logic 0 licwave
 
 .control
-save v(rf_inp) v(rf_inn) v(o3) v(o4)
+* sp keeps nothing when a save list is given, so every node is kept
 foreach code 0 1 2 3 4 5 6 7
   alterparam code = $code
   reset
-  foreach drive 1 2 3 4
-    alter @vp1[acmag] = 0
-    alter @vp2[acmag] = 0
-    alter @vp3[acmag] = 0
-    alter @vp4[acmag] = 0
-    alter @vp{$drive}[acmag] = 1
-    ac lin 119 1e9 60e9
-    wrdata ports_code{$code}_drive{$drive}.txt v(rf_inp) v(rf_inn) v(o3) v(o4)
-    destroy all
-  end
+  sp lin 119 1e9 60e9
+  wrdata sp_code{$code}.txt s_1_1 s_1_2 s_1_3 s_1_4 s_2_1 s_2_2 s_2_3 s_2_4 s_3_1 s_3_2 s_3_3 s_3_4 s_4_1 s_4_2 s_4_3 s_4_4
+  destroy all
 end
 
-* noise at the top code
-alterparam code = 7
-reset
-alter @vp1[acmag] = 0
-alter @vp2[acmag] = 0
-alter @vp3[acmag] = 0
-alter @vp4[acmag] = 0
+* noise at the top code, where the loop ended
 alter @vnin[acmag] = 1
-noise v(o3,o4) vnin lin 13 8e9 20e9
+noise v(s3,s4) vnin lin 13 8e9 20e9
 setplot noise1
 wrdata noise.txt inoise_spectrum
 .endc

@@ -16,45 +16,64 @@ CODES = range(8)
 TOP_CODE = 7
 TONE = 14e9
 SOURCE_OHM = 100.0
+PORTS = 4
 
+# available input power of each compression run, in dBm, as the deck sweeps it
+P1DB_LEVELS = (-45, -37, -35, -33, -31, -29, -27, -25, -23)
+
+
+def require_files(folder, pattern, expected):
+    """The files of a deck that match pattern must be exactly the expected names."""
+    found = {path.name for path in Path(folder).glob(pattern)}
+    missing = sorted(set(expected) - found)
+    extra = sorted(found - set(expected))
+    if missing:
+        raise BenchDataError(f"missing data files in {folder}: {', '.join(missing)}")
+    if extra:
+        raise BenchDataError(f"data files the deck does not write in {folder}: {', '.join(extra)}")
+
+
+# ----------------------------------------------------------------------------
+# Small signal
+# ----------------------------------------------------------------------------
 
 def four_port(folder, code):
-    """S-parameters from four runs, one port driven by a unit EMF in each.
+    """Single-ended four-port (f, 4, 4) of one code from the sp analysis.
 
-    With z0 on every port, S_ij = 2 V_i - delta_ij for the run that drives j.
+    The deck writes s_1_1, s_1_2 ... s_4_4, row by row.
     """
-    frequency, columns = None, []
-    for drive in range(1, 5):
-        f, volts = read_complex(folder / f"ports_code{code}_drive{drive}.txt", 4)
-        if frequency is not None and not np.allclose(f, frequency):
-            raise BenchDataError(f"code {code}, drive {drive} was swept on another grid")
-        frequency = f
-        columns.append(2 * volts)
-    s4 = np.stack(columns, axis=2)
-    s4 -= np.eye(4)[None, :, :]
-    return frequency, s4
+    frequency, values = read_complex(Path(folder) / f"sp_code{code}.txt", PORTS * PORTS)
+    return frequency, values.reshape(-1, PORTS, PORTS)
 
 
 def sparam(folder):
+    require_files(folder, "*.txt", [f"sp_code{code}.txt" for code in CODES] + ["noise.txt"])
     s4_by_code = {}
     frequency = None
     for code in CODES:
         f, s4 = four_port(folder, code)
-        if frequency is not None and not np.allclose(f, frequency):
+        if frequency is not None and (f.shape != frequency.shape or not np.allclose(f, frequency)):
             raise BenchDataError(f"code {code} was swept on another grid")
         frequency = f
         s4_by_code[code] = s4
-    nf_frequency, noise = read_real(folder / "noise.txt", 1)
+    nf_frequency, noise = read_real(Path(folder) / "noise.txt", 1)
     return figures.sparam_figures(frequency, s4_by_code, nf_frequency, noise[:, 0], TOP_CODE)
 
 
 def codes(folder):
+    require_files(folder, "*.txt", [f"gain_code{code}.txt" for code in CODES])
     gains = {}
     for code in CODES:
-        f, values = read_complex(folder / f"gain_code{code}.txt", 1)
+        f, values = read_complex(Path(folder) / f"gain_code{code}.txt", 1)
         gains[code] = float(figures.rf.db20(figures.rf.at(f, values[:, 0], TONE)))
-    return figures.step_figures(gains)
+    result = {f"gain_code{code}_db": gains[code] for code in CODES}
+    result.update(figures.step_figures(gains))
+    return result
 
+
+# ----------------------------------------------------------------------------
+# Large signal
+# ----------------------------------------------------------------------------
 
 def _tone_pair(time, values, periods):
     """Tone amplitudes of the output and the source EMF columns."""
@@ -64,14 +83,15 @@ def _tone_pair(time, values, periods):
 
 
 def p1db(folder):
+    require_files(folder, "*.txt", [f"tone_{level}.txt" for level in P1DB_LEVELS])
     pin, pout = [], []
-    files = sorted(folder.glob("tone_*.txt"), key=lambda p: int(p.stem.split("_")[1]))
-    if len(files) < 4:
-        raise BenchDataError("fewer than four drive levels in the compression sweep")
-    for path in files:
-        out, emf = _tone_pair(*read_real(path, 2), 8)
+    for level in P1DB_LEVELS:
+        out, emf = _tone_pair(*read_real(Path(folder) / f"tone_{level}.txt", 2), 8)
         # available power of a 100 ohm differential source of EMF amplitude emf
-        pin.append(10 * np.log10(emf ** 2 / (8 * SOURCE_OHM) / 1e-3))
+        available = 10 * np.log10(emf ** 2 / (8 * SOURCE_OHM) / 1e-3)
+        if abs(available - level) > 0.1:
+            raise BenchDataError(f"tone_{level}.txt holds a {available:.2f} dBm drive")
+        pin.append(available)
         pout.append(figures.dbm_of_differential_peak(out))
     return {"op1db_dbm": figures.compression_point(pin, pout)}
 
@@ -88,13 +108,21 @@ def testmode(folder):
 # each window ends just before the code pins change, or at the end of the run
 CHANNEL_WINDOWS = {TOP_CODE: 30.0e-9, 0: 38.0e-9}
 
+# the source EMF of the -40 dBm tone is 8.9 mV; far less means no tone in the window
+LEAST_EMF = 1e-3
+
 
 def channel(folder):
-    time, values = read_real(folder / "channel.txt", 2)
+    require_files(folder, "*.txt", ["channel.txt"])
+    time, values = read_real(Path(folder) / "channel.txt", 2)
     gains = {}
     for code, end in CHANNEL_WINDOWS.items():
         keep = time <= end * (1 + 1e-9)
         out, emf = _tone_pair(time[keep], values[keep], 8)
+        if emf < LEAST_EMF:
+            raise BenchDataError(f"no tone in the window ending at {end * 1e9:g} ns")
+        if out <= 0:
+            raise BenchDataError(f"no output tone in the window ending at {end * 1e9:g} ns")
         # the 100 ohm load and the 100 ohm source: 6 dB between EMF and matched input
         gains[code] = 20 * np.log10(2 * out / emf)
     return {"gain_top_db": gains[TOP_CODE], "gain_range_db": gains[TOP_CODE] - gains[0]}
@@ -107,11 +135,12 @@ INPUTS = ("xrf.xcore.xlna.xq1", "xrf.xcore.xlna.xq2", "xrf.xcore.xvga.xqip", "xr
 def dc(folder):
     from .netlist import hbt_terminals, read_ascii_raw
 
+    folder = Path(folder)
+    names = {(hot, det, code): f"op_hot{hot}_det{det}_code{code}.raw"
+             for hot in (0, 1) for det in (0, 1) for code in CODES}
+    require_files(folder, "*.raw", names.values())
     hbts = hbt_terminals([folder / "run.sp", folder / "cells.spice"])
-    raws = sorted(folder.glob("op_*_code*.raw"))
-    if len(raws) < 2 * len(CODES):
-        raise BenchDataError(f"{len(raws)} operating points where {2 * len(CODES)} or more were due")
-    points = [(int(path.stem.rsplit("code", 1)[1]), read_ascii_raw(path)) for path in raws]
+    points = [(code, read_ascii_raw(folder / name)) for (_, _, code), name in names.items()]
     return figures.operating_figures(points, hbts, TAILS, INPUTS)
 
 
@@ -129,6 +158,10 @@ def main(argv=None):
         result = BENCHES[args.bench](Path(args.folder))
     except (BenchDataError, ValueError) as error:
         print(f"{args.bench}: {error}", file=sys.stderr)
+        return 1
+    broken = [name for name, value in result.items() if not np.isfinite(value)]
+    if broken:
+        print(f"{args.bench}: not a finite number: {', '.join(broken)}", file=sys.stderr)
         return 1
     for name, value in result.items():
         print(f"{name} = {value:.6g}")

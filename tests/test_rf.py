@@ -92,14 +92,34 @@ def test_mu_falls_below_one_with_gain_and_mismatch():
     assert rf.rollett_k(s)[0] < 1
 
 
+def polar(magnitude, degrees):
+    return magnitude * np.exp(1j * np.radians(degrees))
+
+
+def test_mu_of_a_complex_two_port():
+    # without the conjugate of S11 the same two-port gives 0.8432
+    s = np.array([[[polar(0.6, -120), polar(0.05, 40)],
+                   [polar(2.5, 80), polar(0.5, -60)]]])
+    assert rf.edwards_mu(s)[0] == pytest.approx(1.3105, abs=1e-4)
+    assert rf.rollett_k(s)[0] == pytest.approx(1.8325, abs=1e-4)
+
+
+def test_mu_is_taken_from_the_source_side():
+    # the same two-port turned round: mu' of the first, 1.2310
+    s = np.array([[[polar(0.5, -60), polar(2.5, 80)],
+                   [polar(0.05, 40), polar(0.6, -120)]]])
+    assert rf.edwards_mu(s)[0] == pytest.approx(1.2310, abs=1e-4)
+
+
 # ----------------------------------------------------------------------------
 # Noise figure
 # ----------------------------------------------------------------------------
 
 def test_noise_figure_of_a_known_excess():
-    available = 4 * rf.BOLTZMANN * rf.T0 * 100
-    assert rf.noise_figure_db(np.sqrt(available), 100) == pytest.approx(10 * np.log10(2))
-    assert rf.noise_figure_db(np.sqrt(3 * available), 100) == pytest.approx(6.0206, abs=1e-3)
+    # 4kTR of 100 ohm at 290 K is (1.2655 nV)^2 a hertz
+    assert rf.noise_figure_db(1.2655e-9, 100) == pytest.approx(3.01, abs=0.005)
+    assert rf.noise_figure_db(2.1919e-9, 100) == pytest.approx(6.02, abs=0.005)
+    assert rf.noise_figure_db(1.2655e-9, 50) == pytest.approx(4.77, abs=0.005)
     assert rf.noise_figure_db(0.0, 100) == 0
 
 
@@ -133,8 +153,8 @@ wrdata {out} inoise_spectrum
 """
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 def test_noise_figure_of_a_resistive_attenuator_is_its_loss(tmp_path):
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
     loss_db = 6.0
     k = 10 ** (loss_db / 20)
     # single-ended pi for 50 ohm, the series arm split across both lines
@@ -145,6 +165,5 @@ def test_noise_figure_of_a_resistive_attenuator_is_its_loss(tmp_path):
     deck.write_text(ATTENUATOR_DECK.format(loss=loss_db, shunt=shunt, series2=series, out=out))
     subprocess.run(["ngspice", "-b", str(deck)], check=True, capture_output=True, cwd=tmp_path)
     table = np.loadtxt(out)
-    nf = rf.noise_figure_db(table[:, 1], 100)
-    expected = -20 * np.log10(abs(MEDIA.attenuator(-loss_db).s[0, 1, 0]))
-    assert np.allclose(nf, expected, atol=0.02)
+    assert table.shape == (3, 2)
+    assert np.allclose(rf.noise_figure_db(table[:, 1], 100), 6.0, atol=0.02)
