@@ -41,12 +41,15 @@ Xdut rf_inp rf_inn rf_outp rf_outn iref det_out
 + code_in0 code_in1 code_in2 sclk sdata sload rst_n vdd vdd_logic 0 licwave
 
 .control
-save v(rf_outp) v(rf_outn) v(sp) v(sn)
+save v(rf_outp) v(rf_outn) v(sp) v(sn) v(gate)
 tran 5p 38n 0 5p
 let vout = v(rf_outp)-v(rf_outn)
 let vemf = v(sp)-v(sn)
 wrdata channel.txt vout vemf
-let rf_time_ns = 15
+
+* time with the tone on, from the gate
+meas tran rf_on integ v(gate) from=0 to=38n
+let rf_time_ns = 1e9*rf_on
 print rf_time_ns
 .endc
 .end
