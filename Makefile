@@ -15,8 +15,9 @@ NETLISTS := $(patsubst %,build/xschem/%.spice,$(LEAVES))
 BENCHES := sparam codes p1db testmode channel dc power
 CORNERS := typical,slow_cold,slow_hot,fast_cold
 PIP_PACKAGES := numpy scipy scikit-rf matplotlib pytest
+comma := ,
 
-.PHONY: all install netlist logic typical corners mc testmode test check clean
+.PHONY: all install netlist logic typical corners mc testmode nodesets test check clean
 
 all: netlist logic
 
@@ -47,21 +48,38 @@ build/logic/licwave_tar.spice: rtl/licwave_tar.sv logic/synth.tcl logic/netlist_
 	$(PYTHON) logic/netlist_to_spice.py build/logic/licwave_tar.json $@
 
 # ----------------------------------------------------------------------------
-# Benches while designing (signoff sim runs one bench at a time)
+# Benches while designing
 # ----------------------------------------------------------------------------
 
+# --samples 0 leaves out the mismatch rows, so codes prints each code's gain
 typical: all
-	signoff sim $(CONFIG) sparam --corner typical
-	signoff sim $(CONFIG) codes --corner typical
+	signoff sim $(CONFIG) sparam codes --corner typical --samples 0
 
 corners: all
 	signoff sim $(CONFIG) $(BENCHES) --corner $(CORNERS)
 
 mc: all
-	signoff sim $(CONFIG) codes --corner typical --samples 30 --at vdd=$(VDD),temp=$(TEMP)
+	signoff sim $(CONFIG) codes --corner typical --samples 30 --at vdd=$(VDD) --at temp=$(TEMP)
 
 testmode: all
 	signoff sim $(CONFIG) testmode --corner typical
+
+# ----------------------------------------------------------------------------
+# Operating-point nodesets of the benches, after a change to the circuit
+# ----------------------------------------------------------------------------
+
+NODESET_RUNS := build/nodesets
+NODESET_CORNERS := slow_cold,slow_hot,fast_cold
+NODESET_FOLDERS := $(subst $(comma), ,$(NODESET_CORNERS))
+
+# Typical is left out, because there the nodesets were seen to slow the
+# operating point (60 s against 12 s) rather than start it.
+nodesets: all
+	signoff sim $(CONFIG) codes dc --corner $(NODESET_CORNERS) --samples 0 -j 2 --out $(NODESET_RUNS)/corners
+	signoff sim $(CONFIG) codes --corner typical --samples 0 --at vdd=$(VDD) --at temp=$(TEMP) -j 1 --out $(NODESET_RUNS)/mismatch
+	$(PYTHON) -m licwave.netlist benches/nodesets \
+	  --licwave $(NODESET_FOLDERS:%=$(NODESET_RUNS)/corners/spec/codes/%) $(NODESET_RUNS)/mismatch/spec/codes/* \
+	  --rf $(NODESET_FOLDERS:%=$(NODESET_RUNS)/corners/spec/dc/%)
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

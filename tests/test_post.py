@@ -395,6 +395,7 @@ def test_sparam_deck_on_an_attenuator_pair(tmp_path, capsys):
     assert include in deck
     deck = deck.replace(include, f".include {ROOT / 'tests' / 'cases' / 'attenuator_pair.spice'}\n"
                                  ".param vdd=2.5 vdd_logic=1.2 iref=100e-6\n.temp 16.85")
+    deck = deck.replace("$ROOT", str(ROOT))
     (tmp_path / "run.sp").write_text(deck)
     subprocess.run(["ngspice", "-b", "run.sp"], check=True, capture_output=True, cwd=tmp_path, timeout=120)
 
