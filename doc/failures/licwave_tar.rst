@@ -17,10 +17,10 @@ has no reset still counts 10 unknown outputs, so the check stays live.
 2 Transistor-level deck ran for minutes
 ---------------------------------------
 
-The first ngspice deck of the synthesised netlist (scratch bench, typical) took
-4 min 21 s for 300 ns, because ``tran 20p`` also limits ngspice's internal step
-to 20 ps and forced 15,332 time points. With ``tran 1n`` the breakpoints of the
-100 ps input edges still place the steps, the same levels are read and the run
-takes 70 s of CPU (gear, reltol 1e-4). Each Newton iteration of the 26 cells
-costs about 7 ms, which the transient benches that carry this netlist will pay
-at every RF time step.
+The first ngspice deck of the synthesised netlist asked for ``tran 20p`` over
+a 300 ns register sequence. ngspice takes the print step as a cap on its
+internal step as well, so the deck solved tens of thousands of time points of
+idle logic and ran for minutes. That deck was a scratch deck and is not kept,
+so its timings are not quoted here. The transient benches that carry the
+register give the print step and the maximum step separately, and the edges
+of the register's inputs still place their own breakpoints.
