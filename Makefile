@@ -15,9 +15,8 @@ NETLISTS := $(patsubst %,build/xschem/%.spice,$(LEAVES))
 BENCHES := sparam codes p1db testmode channel dc power
 CORNERS := typical,slow_cold,slow_hot,fast_cold
 PIP_PACKAGES := numpy scipy scikit-rf matplotlib pytest
-comma := ,
 
-.PHONY: all install netlist logic typical corners mc testmode nodesets test check clean
+.PHONY: all install netlist logic typical corners mc testmode test check clean
 
 all: netlist logic
 
@@ -63,23 +62,6 @@ mc: all
 
 testmode: all
 	signoff sim $(CONFIG) testmode --corner typical
-
-# ----------------------------------------------------------------------------
-# Operating-point nodesets of the benches, after a change to the circuit
-# ----------------------------------------------------------------------------
-
-NODESET_RUNS := build/nodesets
-NODESET_CORNERS := slow_cold,slow_hot,fast_cold
-NODESET_FOLDERS := $(subst $(comma), ,$(NODESET_CORNERS))
-
-# Typical is left out, because there the nodesets were seen to slow the
-# operating point (60 s against 12 s) rather than start it.
-nodesets: all
-	signoff sim $(CONFIG) codes dc --corner $(NODESET_CORNERS) --samples 0 -j 2 --out $(NODESET_RUNS)/corners
-	signoff sim $(CONFIG) codes --corner typical --samples 0 --at vdd=$(VDD) --at temp=$(TEMP) -j 1 --out $(NODESET_RUNS)/mismatch
-	$(PYTHON) -m licwave.netlist benches/nodesets \
-	  --licwave $(NODESET_FOLDERS:%=$(NODESET_RUNS)/corners/spec/codes/%) $(NODESET_RUNS)/mismatch/spec/codes/* \
-	  --rf $(NODESET_FOLDERS:%=$(NODESET_RUNS)/corners/spec/dc/%)
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

@@ -7,8 +7,6 @@ licwave codes bench
 .param code=7
 
 * operating-point starting voltages, chosen by supply, temperature and code
-.param optemp=27
-.include $ROOT/benches/nodesets/licwave.nodeset
 
 Vdd   vdd       0 {vdd}
 Vdl   vdd_logic 0 {vdd_logic}
@@ -40,7 +38,6 @@ Xdut rf_inp rf_inn rf_outp rf_outn iref det_out
 + code_in0 code_in1 code_in2 sclk sdata sload rst_n vdd vdd_logic 0 licwave
 
 .control
-alterparam optemp = $temp
 save v(o3) v(o4)
 foreach code 0 1 2 3 4 5 6 7
   alterparam code = $code

@@ -7,8 +7,6 @@ licwave dc bench
 .param code=7 det=0
 
 * operating-point starting voltages, chosen by supply, temperature and state
-.param optemp=27
-.include $ROOT/benches/nodesets/licwave_rf.nodeset
 
 * The segment lines and det_en are held at the register's output levels, so
 * each state is a plain operating point and no latch is left to chance.
@@ -37,12 +35,10 @@ Xrf rf_inp rf_inn rf_outp rf_outn iref det_out
 
 .control
 set filetype=ascii
-alterparam optemp = $temp
 * the corner, then 2.75 V at 85 C, where the input pair sees its highest VCE
 foreach hot 0 1
   if $hot > 0
     alterparam vdd = 2.75
-    alterparam optemp = 85
   end
   foreach det 0 1
     foreach code 0 1 2 3 4 5 6 7

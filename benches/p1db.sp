@@ -11,8 +11,6 @@ licwave p1db bench
 * top code, detector off
 .param code=7 det=0
 * operating-point starting voltages, chosen by supply, temperature and state
-.param optemp=27
-.include $ROOT/benches/nodesets/licwave_rf.nodeset
 
 Vdd   vdd       0 {vdd}
 Vdl   vdd_logic 0 {vdd_logic}
@@ -42,7 +40,6 @@ Xrf rf_inp rf_inn rf_outp rf_outn iref det_out
 + seg0 seg1 seg2 seg3 seg4 seg5 seg6 det_en vdd vdd_logic 0 licwave_rf
 
 .control
-alterparam optemp = $temp
 save v(rf_outp) v(rf_outn) v(sp) v(sn)
 foreach pin -45 -37 -35 -33 -31 -29 -27 -25 -23
   alterparam pin = $pin
