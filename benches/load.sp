@@ -24,7 +24,7 @@ Cl4   rf_outn 0 40f
 Rdet  det_out 0 1meg
 Cdet  det_out 0 10p
 
-* unit test current into each collector node, one pair at a time
+* test current into each collector pair, one pair at a time
 I1p   0 l1_outp dc 0 ac 0
 I1n   0 l1_outn dc 0 ac 0
 I2p   0 rf_outp dc 0 ac 0
@@ -44,29 +44,40 @@ Xdet rf_outp rf_outn det_en iref vdd_logic det_out vdd 0 power_detector
 
 .control
 save v(l1_outp) v(l1_outn) v(rf_outp) v(rf_outn)
-alter @i1p[acmag] = 0.5
-alter @i1n[acmag] = 0.5
+
+* 1 A in at p and out at n, so v(p) - v(n) is the differential impedance
+* and half its real part is the load a side
+alter @i1p[acmag] = 1
+alter @i1n[acmag] = 1
 alter @i1n[acphase] = 180
 ac lin 119 1e9 60e9
-let z1 = v(l1_outp) - v(l1_outn)
-let z1m = mag(z1)
-wrdata zload1.txt z1
-meas ac z1_8g find z1m at=8e9
-meas ac z1_14g find z1m at=14e9
-meas ac z1_20g find z1m at=20e9
-meas ac z1_max max z1m
+let zdd1 = v(l1_outp) - v(l1_outn)
+let zdd1m = mag(zdd1)
+let r1 = real(zdd1)/2
+wrdata zload1.txt zdd1
+meas ac zdd1_8g  find zdd1m at=8e9
+meas ac zdd1_14g find zdd1m at=14e9
+meas ac zdd1_20g find zdd1m at=20e9
+meas ac zdd1_max max zdd1m
+meas ac r1_side_14g find r1 at=14e9
 destroy all
+
 alter @i1p[acmag] = 0
 alter @i1n[acmag] = 0
-alter @i2p[acmag] = 0.5
-alter @i2n[acmag] = 0.5
+alter @i2p[acmag] = 1
+alter @i2n[acmag] = 1
 alter @i2n[acphase] = 180
 ac lin 119 1e9 60e9
-let z2 = v(rf_outp) - v(rf_outn)
-wrdata zload2.txt z2
-let r2 = real(z2)/2
-let z2m = mag(z2)
-meas ac z2_14g_real_side find r2 at=14e9
-meas ac z2_max max z2m
+let zdd2 = v(rf_outp) - v(rf_outn)
+let zdd2m = mag(zdd2)
+let r2 = real(zdd2)/2
+let x2 = imag(zdd2)/2
+wrdata zload2.txt zdd2
+meas ac zdd2_8g  find zdd2m at=8e9
+meas ac zdd2_14g find zdd2m at=14e9
+meas ac zdd2_20g find zdd2m at=20e9
+meas ac zdd2_max max zdd2m
+meas ac r2_side_14g find r2 at=14e9
+meas ac x2_side_14g find x2 at=14e9
 .endc
 .end
