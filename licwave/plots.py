@@ -24,7 +24,7 @@ def load_plot(folder, out, title):
         f, z = read_complex(folder / name, 1)
         top.plot(f / 1e9, np.abs(z[:, 0]), label=label)
         bottom.plot(f / 1e9, np.angle(z[:, 0], deg=True), label=label)
-    top.set_ylabel("|Z| differential (ohm)")
+    top.set_ylabel("|Zdd| (ohm)")
     bottom.set_ylabel("phase (deg)")
     bottom.set_xlabel("frequency (GHz)")
     for axis in (top, bottom):

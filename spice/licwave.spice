@@ -5,21 +5,43 @@
 * ----------------------------------------------------------------------------
 * Coils, collector end first
 * ----------------------------------------------------------------------------
+* Stage one peaks through L13 so that its load still rises at 20 GHz, which
+* holds the input match there. Stage two resonates its 230 fF a side near
+* 12 GHz, which gives about 42 ohm a side at 14 GHz with the 100 ohm load.
 .subckt licwave_coils l1_outp l1_outn l1_tap1p l1_tap1n l1_tap2p l1_tap2n l1_tap3p l1_tap3n
 + rf_outp rf_outn l2_tap1p l2_tap1n l2_tap2p l2_tap2n l2_tap3p l2_tap3n
-XL13P l1_outp  l1_tap1p coil l=0.25n
-XL12P l1_tap1p l1_tap2p coil l=1.0n
-XL11P l1_tap2p l1_tap3p coil l=2.0n
-XL13N l1_outn  l1_tap1n coil l=0.25n
-XL12N l1_tap1n l1_tap2n coil l=1.0n
-XL11N l1_tap2n l1_tap3n coil l=2.0n
+XL13P l1_outp  l1_tap1p coil l=0.9n
+XL12P l1_tap1p l1_tap2p coil l=0.3n
+XL11P l1_tap2p l1_tap3p coil l=3.0n
+XL13N l1_outn  l1_tap1n coil l=0.9n
+XL12N l1_tap1n l1_tap2n coil l=0.3n
+XL11N l1_tap2n l1_tap3n coil l=3.0n
 
-XL23P rf_outp  l2_tap1p coil l=0.15n
-XL22P l2_tap1p l2_tap2p coil l=0.4n
-XL21P l2_tap2p l2_tap3p coil l=0.6n
-XL23N rf_outn  l2_tap1n coil l=0.15n
-XL22N l2_tap1n l2_tap2n coil l=0.4n
-XL21N l2_tap2n l2_tap3n coil l=0.6n
+XL23P rf_outp  l2_tap1p coil l=0.35n
+XL22P l2_tap1p l2_tap2p coil l=0.25n
+XL21P l2_tap2p l2_tap3p coil l=0.25n
+XL23N rf_outn  l2_tap1n coil l=0.35n
+XL22N l2_tap1n l2_tap2n coil l=0.25n
+XL21N l2_tap2n l2_tap3n coil l=0.25n
+
+* estimated routes from the core to the coils, 100 um of TopMetal2 at 4 um
+* (3.2 aF/um2 and 31 aF/um to substrate); vss of every bench is node 0
+CR1OP l1_outp  0 8f
+CR1ON l1_outn  0 8f
+CR1AP l1_tap1p 0 8f
+CR1AN l1_tap1n 0 8f
+CR1BP l1_tap2p 0 8f
+CR1BN l1_tap2n 0 8f
+CR1CP l1_tap3p 0 8f
+CR1CN l1_tap3n 0 8f
+CR2OP rf_outp  0 8f
+CR2ON rf_outn  0 8f
+CR2AP l2_tap1p 0 8f
+CR2AN l2_tap1n 0 8f
+CR2BP l2_tap2p 0 8f
+CR2BN l2_tap2n 0 8f
+CR2CP l2_tap3p 0 8f
+CR2CN l2_tap3n 0 8f
 .ends licwave_coils
 
 .subckt licwave_rf rf_inp rf_inn rf_outp rf_outn iref det_out

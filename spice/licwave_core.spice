@@ -15,9 +15,13 @@ Xbias iref vb1 vcas1 vtail1 vb2 vcas2 vtail2 vdd vss bias_mirror
 Xlna rf_inp rf_inn vb1 vcas1 vtail1 l1_outp l1_outn
 + l1_tap1p l1_tap1n l1_tap2p l1_tap2n l1_tap3p l1_tap3n vdd vss lna_stage
 
-* interstage coupling, 0.94 pF
-XCCP l1_outp g2p cap_cmim w=25e-6 l=25e-6 m=1
-XCCN l1_outn g2n cap_cmim w=25e-6 l=25e-6 m=1
+* interstage coupling, 0.94 pF, Metal5 plate on the first-stage collector
+XCCP g2p l1_outp cap_cmim w=25e-6 l=25e-6 m=1
+XCCN g2n l1_outn cap_cmim w=25e-6 l=25e-6 m=1
+
+* estimated bottom plates, 26.2 um of Metal5 to substrate
+CPCP l1_outp vss 7.8f
+CPCN l1_outn vss 7.8f
 
 * gain stage
 Xvga g2p g2n vb2 vcas2 vtail2

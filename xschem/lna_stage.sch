@@ -6,12 +6,12 @@ S {}
 E {}
 T {lna_stage.sch  input stage with multi-section damped load} -400 -600 0 0 0.5 0.5 {}
 C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CIP model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=inp}
-C {lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=bp}
-T {input block 2 pF, 10 ohm at 8 GHz} 70 40 0 0 0.2 0.2 {layer=8}
+C {lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=bp}
+C {lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=inp}
+T {input block 2 pF, 10 ohm at 8 GHz, Metal5 plate on the pad side} 70 40 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/cap_cmim.sym} 0 200 0 0 {name=CIN model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 0 170 0 0 {name=l3 sig_type=std_logic lab=inn}
-C {lab_pin.sym} 0 230 0 0 {name=l4 sig_type=std_logic lab=bn}
+C {lab_pin.sym} 0 170 0 0 {name=l3 sig_type=std_logic lab=bn}
+C {lab_pin.sym} 0 230 0 0 {name=l4 sig_type=std_logic lab=inn}
 C {sg13g2_pr/npn13G2.sym} 400 0 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=10}
 C {lab_pin.sym} 420 -30 0 1 {name=l5 sig_type=std_logic lab=c1p}
 C {lab_pin.sym} 380 0 0 0 {name=l6 sig_type=std_logic lab=bp}
@@ -51,15 +51,15 @@ T {2.1 kohm, 0.1 dB of noise} 1070 40 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/rppd.sym} 1000 200 0 0 {name=RBN w=0.5e-6 l=3.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 170 0 0 {name=l29 sig_type=std_logic lab=vb1}
 C {lab_pin.sym} 1000 230 0 0 {name=l30 sig_type=std_logic lab=bn}
-C {sg13g2_pr/rppd.sym} 1300 0 0 0 {name=RFP w=2e-6 l=2.69e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1300 0 0 0 {name=RFP w=2e-6 l=2.0e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1300 -30 0 0 {name=l31 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1300 30 0 0 {name=l32 sig_type=std_logic lab=fbp}
-T {Rf 384 ohm sets 100 ohm input} 1370 40 0 0 0.2 0.2 {layer=8}
+T {Rf 295 ohm sets 100 ohm input up to 20 GHz} 1370 40 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/cap_cmim.sym} 1300 200 0 0 {name=CFP model=cap_cmim w=16e-6 l=16e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1300 170 0 0 {name=l33 sig_type=std_logic lab=fbp}
 C {lab_pin.sym} 1300 230 0 0 {name=l34 sig_type=std_logic lab=bp}
 T {DC block 390 fF} 1370 240 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/rppd.sym} 1600 0 0 0 {name=RFN w=2e-6 l=2.69e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1600 0 0 0 {name=RFN w=2e-6 l=2.0e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 -30 0 0 {name=l35 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1600 30 0 0 {name=l36 sig_type=std_logic lab=fbn}
 C {sg13g2_pr/cap_cmim.sym} 1600 200 0 0 {name=CFN model=cap_cmim w=16e-6 l=16e-6 m=1 spiceprefix=X}
@@ -81,10 +81,10 @@ C {sg13g2_pr/cap_cmim.sym} 2200 200 0 0 {name=C1P model=cap_cmim w=16.3e-6 l=16.
 C {lab_pin.sym} 2200 170 0 0 {name=l45 sig_type=std_logic lab=m1p}
 C {lab_pin.sym} 2200 230 0 0 {name=l46 sig_type=std_logic lab=tap3p}
 T {400 fF} 2270 240 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/rppd.sym} 2500 0 0 0 {name=RSP w=10e-6 l=0.35e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2500 0 0 0 {name=RSP w=12.4e-6 l=0.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2500 -30 0 0 {name=l47 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2500 30 0 0 {name=l48 sig_type=std_logic lab=tap3p}
-T {supply end 16 ohm, 40 mV} 2570 40 0 0 0.2 0.2 {layer=8}
+T {supply end 16 ohm, 40 mV, 0.5 um long} 2570 40 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/rppd.sym} 1900 400 0 0 {name=R2N w=4e-6 l=1.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1900 370 0 0 {name=l49 sig_type=std_logic lab=tap1n}
 C {lab_pin.sym} 1900 430 0 0 {name=l50 sig_type=std_logic lab=m2n}
@@ -97,7 +97,7 @@ C {lab_pin.sym} 2200 430 0 0 {name=l54 sig_type=std_logic lab=m1n}
 C {sg13g2_pr/cap_cmim.sym} 2200 600 0 0 {name=C1N model=cap_cmim w=16.3e-6 l=16.3e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2200 570 0 0 {name=l55 sig_type=std_logic lab=m1n}
 C {lab_pin.sym} 2200 630 0 0 {name=l56 sig_type=std_logic lab=tap3n}
-C {sg13g2_pr/rppd.sym} 2500 400 0 0 {name=RSN w=10e-6 l=0.35e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2500 400 0 0 {name=RSN w=12.4e-6 l=0.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2500 370 0 0 {name=l57 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2500 430 0 0 {name=l58 sig_type=std_logic lab=tap3n}
 C {sg13g2_pr/cap_cmim.sym} 1000 400 0 0 {name=CDB model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
@@ -124,6 +124,23 @@ C {parax_cap.sym} 0 800 0 0 {name=CWCP gnd=vss value=3f m=1}
 C {lab_pin.sym} 0 790 0 0 {name=l69 sig_type=std_logic lab=c1p}
 C {parax_cap.sym} 100 800 0 0 {name=CWCN gnd=vss value=3f m=1}
 C {lab_pin.sym} 100 790 0 0 {name=l70 sig_type=std_logic lab=c1n}
+T {cap_cmim bottom plates, Metal5 to substrate} 70 940 0 0 0.2 0.2 {layer=8}
+C {parax_cap.sym} 0 900 0 0 {name=CPIP gnd=vss value=14f m=1}
+C {lab_pin.sym} 0 890 0 0 {name=l71 sig_type=std_logic lab=inp}
+C {parax_cap.sym} 100 900 0 0 {name=CPIN gnd=vss value=14f m=1}
+C {lab_pin.sym} 100 890 0 0 {name=l72 sig_type=std_logic lab=inn}
+C {parax_cap.sym} 0 1000 0 0 {name=CPFP gnd=vss value=4f m=1}
+C {lab_pin.sym} 0 990 0 0 {name=l73 sig_type=std_logic lab=bp}
+C {parax_cap.sym} 100 1000 0 0 {name=CPFN gnd=vss value=4f m=1}
+C {lab_pin.sym} 100 990 0 0 {name=l74 sig_type=std_logic lab=bn}
+C {parax_cap.sym} 0 1100 0 0 {name=CP1P gnd=vss value=4.1f m=1}
+C {lab_pin.sym} 0 1090 0 0 {name=l75 sig_type=std_logic lab=tap3p}
+C {parax_cap.sym} 100 1100 0 0 {name=CP1N gnd=vss value=4.1f m=1}
+C {lab_pin.sym} 100 1090 0 0 {name=l76 sig_type=std_logic lab=tap3n}
+C {parax_cap.sym} 0 1200 0 0 {name=CP2P gnd=vss value=2.1f m=1}
+C {lab_pin.sym} 0 1190 0 0 {name=l77 sig_type=std_logic lab=tap2p}
+C {parax_cap.sym} 100 1200 0 0 {name=CP2N gnd=vss value=2.1f m=1}
+C {lab_pin.sym} 100 1190 0 0 {name=l78 sig_type=std_logic lab=tap2n}
 C {ipin.sym} -400 -400 0 0 {name=p71 lab=inp}
 C {ipin.sym} -400 -380 0 0 {name=p72 lab=inn}
 C {opin.sym} -400 -360 0 0 {name=p73 lab=outp}

@@ -31,16 +31,16 @@ C {lab_pin.sym} 20 170 0 1 {name=l5 sig_type=std_logic lab=en}
 C {lab_pin.sym} -20 200 0 0 {name=l6 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 20 230 0 1 {name=l7 sig_type=std_logic lab=etail}
 C {lab_pin.sym} 20 200 0 1 {name=l8 sig_type=std_logic lab=vss}
-C {sg13g2_pr/npn13G2.sym} 0 400 0 0 {name=QT model=npn13G2 spiceprefix=X Nx=12}
+C {sg13g2_pr/npn13G2.sym} 0 400 0 0 {name=QT[1:0] model=npn13G2 spiceprefix=X Nx=7}
 C {lab_pin.sym} 20 370 0 1 {name=l9 sig_type=std_logic lab=etail}
 C {lab_pin.sym} -20 400 0 0 {name=l10 sig_type=std_logic lab=vtail2}
 C {lab_pin.sym} 20 430 0 1 {name=l11 sig_type=std_logic lab=edeg}
 C {lab_pin.sym} 20 400 0 1 {name=l12 sig_type=std_logic lab=vss}
-T {tail 6 mA, 60 times iref} 70 440 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/rppd.sym} 0 600 0 0 {name=RE w=20e-6 l=0.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {tail 7 mA, 70 times iref, two Nx=7 halves} 70 440 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/rppd.sym} 0 600 0 0 {name=RE w=22.2e-6 l=0.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 570 0 0 {name=l13 sig_type=std_logic lab=edeg}
 C {lab_pin.sym} 0 630 0 0 {name=l14 sig_type=std_logic lab=vss}
-T {10 ohm, 60 mV} 70 640 0 0 0.2 0.2 {layer=8}
+T {9 ohm, 63 mV} 70 640 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/rppd.sym} 300 0 0 0 {name=RBP w=0.5e-6 l=3.62e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 -30 0 0 {name=l15 sig_type=std_logic lab=vb2}
 C {lab_pin.sym} 300 30 0 0 {name=l16 sig_type=std_logic lab=inp}
@@ -215,10 +215,10 @@ C {sg13g2_pr/cap_cmim.sym} 0 1200 0 0 {name=C2P model=cap_cmim w=7.75e-6 l=7.75e
 C {lab_pin.sym} 0 1170 0 0 {name=l141 sig_type=std_logic lab=m2p}
 C {lab_pin.sym} 0 1230 0 0 {name=l142 sig_type=std_logic lab=tap2p}
 T {90 fF DC block} 70 1240 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/rppd.sym} 300 1000 0 0 {name=R1P w=2e-6 l=0.19e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 300 1000 0 0 {name=R1P w=4e-6 l=0.65e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 970 0 0 {name=l143 sig_type=std_logic lab=tap2p}
 C {lab_pin.sym} 300 1030 0 0 {name=l144 sig_type=std_logic lab=m1p}
-T {60 ohm damps L1 near 20 GHz} 370 1040 0 0 0.2 0.2 {layer=8}
+T {60 ohm damps L1 near 20 GHz, 0.65 um long} 370 1040 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/cap_cmim.sym} 300 1200 0 0 {name=C1P model=cap_cmim w=12.6e-6 l=12.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 1170 0 0 {name=l145 sig_type=std_logic lab=m1p}
 C {lab_pin.sym} 300 1230 0 0 {name=l146 sig_type=std_logic lab=tap3p}
@@ -226,14 +226,14 @@ T {240 fF, L1 resonance Q 0.3} 370 1240 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/rppd.sym} 600 1000 0 0 {name=RSP w=80e-6 l=0.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 970 0 0 {name=l147 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 600 1030 0 0 {name=l148 sig_type=std_logic lab=tap3p}
-T {supply end 2.5 ohm, keeps 250 ohm} 670 1040 0 0 0.2 0.2 {layer=8}
+T {supply end 2.5 ohm, 9 mV} 670 1040 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/rppd.sym} 0 1400 0 0 {name=R2N w=1e-6 l=1.78e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1370 0 0 {name=l149 sig_type=std_logic lab=tap1n}
 C {lab_pin.sym} 0 1430 0 0 {name=l150 sig_type=std_logic lab=m2n}
 C {sg13g2_pr/cap_cmim.sym} 0 1600 0 0 {name=C2N model=cap_cmim w=7.75e-6 l=7.75e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1570 0 0 {name=l151 sig_type=std_logic lab=m2n}
 C {lab_pin.sym} 0 1630 0 0 {name=l152 sig_type=std_logic lab=tap2n}
-C {sg13g2_pr/rppd.sym} 300 1400 0 0 {name=R1N w=2e-6 l=0.19e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 300 1400 0 0 {name=R1N w=4e-6 l=0.65e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 1370 0 0 {name=l153 sig_type=std_logic lab=tap2n}
 C {lab_pin.sym} 300 1430 0 0 {name=l154 sig_type=std_logic lab=m1n}
 C {sg13g2_pr/cap_cmim.sym} 300 1600 0 0 {name=C1N model=cap_cmim w=12.6e-6 l=12.6e-6 m=1 spiceprefix=X}
@@ -312,6 +312,15 @@ C {parax_cap.sym} 100 2000 0 0 {name=CWBN gnd=vss value=4f m=1}
 C {lab_pin.sym} 100 1990 0 0 {name=l198 sig_type=std_logic lab=inn}
 C {parax_cap.sym} 0 2100 0 0 {name=CWT gnd=vss value=3f m=1}
 C {lab_pin.sym} 0 2090 0 0 {name=l199 sig_type=std_logic lab=etail}
+T {cap_cmim bottom plates, Metal5 to substrate} 370 1840 0 0 0.2 0.2 {layer=8}
+C {parax_cap.sym} 300 1800 0 0 {name=CP1P gnd=vss value=2.9f m=1}
+C {lab_pin.sym} 300 1790 0 0 {name=l200 sig_type=std_logic lab=tap3p}
+C {parax_cap.sym} 400 1800 0 0 {name=CP1N gnd=vss value=2.9f m=1}
+C {lab_pin.sym} 400 1790 0 0 {name=l201 sig_type=std_logic lab=tap3n}
+C {parax_cap.sym} 300 1900 0 0 {name=CP2P gnd=vss value=1.6f m=1}
+C {lab_pin.sym} 300 1890 0 0 {name=l202 sig_type=std_logic lab=tap2p}
+C {parax_cap.sym} 400 1900 0 0 {name=CP2N gnd=vss value=1.6f m=1}
+C {lab_pin.sym} 400 1890 0 0 {name=l203 sig_type=std_logic lab=tap2n}
 C {ipin.sym} -400 -400 0 0 {name=p200 lab=inp}
 C {ipin.sym} -400 -380 0 0 {name=p201 lab=inn}
 C {ipin.sym} -400 -360 0 0 {name=p202 lab=vb2}
