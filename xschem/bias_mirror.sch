@@ -55,13 +55,13 @@ C {lab_pin.sym} 1220 -230 0 1 {name=l29 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1180 -200 0 0 {name=l30 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 1220 -170 0 1 {name=l31 sig_type=std_logic lab=vtail2}
 C {lab_pin.sym} 1220 -200 0 1 {name=l32 sig_type=std_logic lab=vdd}
-T {500 uA, tail 2 over 12} 1270 -160 0 0 0.2 0.2 {layer=8}
+T {500 uA, tail 2 over 14} 1270 -160 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/npn13G2.sym} 1200 0 0 0 {name=QT2 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1220 -30 0 1 {name=l33 sig_type=std_logic lab=vtail2}
 C {lab_pin.sym} 1180 0 0 0 {name=l34 sig_type=std_logic lab=vtail2}
 C {lab_pin.sym} 1220 30 0 1 {name=l35 sig_type=std_logic lab=et2}
 C {lab_pin.sym} 1220 0 0 1 {name=l36 sig_type=std_logic lab=vss}
-T {replica of the Nx=12 tail} 1270 40 0 0 0.2 0.2 {layer=8}
+T {replica of the two Nx=7 tail halves} 1270 40 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/rppd.sym} 1200 200 0 0 {name=RT2 w=2e-6 l=0.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 170 0 0 {name=l37 sig_type=std_logic lab=et2}
 C {lab_pin.sym} 1200 230 0 0 {name=l38 sig_type=std_logic lab=vss}

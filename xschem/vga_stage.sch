@@ -31,16 +31,24 @@ C {lab_pin.sym} 20 170 0 1 {name=l5 sig_type=std_logic lab=en}
 C {lab_pin.sym} -20 200 0 0 {name=l6 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 20 230 0 1 {name=l7 sig_type=std_logic lab=etail}
 C {lab_pin.sym} 20 200 0 1 {name=l8 sig_type=std_logic lab=vss}
-C {sg13g2_pr/npn13G2.sym} 0 400 0 0 {name=QT[1:0] model=npn13G2 spiceprefix=X Nx=7}
+C {sg13g2_pr/npn13G2.sym} -300 400 0 0 {name=QTB model=npn13G2 spiceprefix=X Nx=7}
+C {lab_pin.sym} -280 370 0 1 {name=l204 sig_type=std_logic lab=etail}
+C {lab_pin.sym} -320 400 0 0 {name=l205 sig_type=std_logic lab=vtail2}
+C {lab_pin.sym} -280 430 0 1 {name=l206 sig_type=std_logic lab=edegb}
+C {lab_pin.sym} -280 400 0 1 {name=l207 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} -300 600 0 0 {name=REB w=11.1e-6 l=0.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -300 570 0 0 {name=l208 sig_type=std_logic lab=edegb}
+C {lab_pin.sym} -300 630 0 0 {name=l209 sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 0 400 0 0 {name=QT model=npn13G2 spiceprefix=X Nx=7}
 C {lab_pin.sym} 20 370 0 1 {name=l9 sig_type=std_logic lab=etail}
 C {lab_pin.sym} -20 400 0 0 {name=l10 sig_type=std_logic lab=vtail2}
 C {lab_pin.sym} 20 430 0 1 {name=l11 sig_type=std_logic lab=edeg}
 C {lab_pin.sym} 20 400 0 1 {name=l12 sig_type=std_logic lab=vss}
-T {tail 7 mA, 70 times iref, two Nx=7 halves} 70 440 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/rppd.sym} 0 600 0 0 {name=RE w=22.2e-6 l=0.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {tail 7 mA, 70 times iref, QT and QTB Nx=7 halves} 70 440 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/rppd.sym} 0 600 0 0 {name=RE w=11.1e-6 l=0.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 570 0 0 {name=l13 sig_type=std_logic lab=edeg}
 C {lab_pin.sym} 0 630 0 0 {name=l14 sig_type=std_logic lab=vss}
-T {9 ohm, 63 mV} 70 640 0 0 0.2 0.2 {layer=8}
+T {18 ohm a half, 63 mV, ballasts the halves} 70 640 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/rppd.sym} 300 0 0 0 {name=RBP w=0.5e-6 l=3.62e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 -30 0 0 {name=l15 sig_type=std_logic lab=vb2}
 C {lab_pin.sym} 300 30 0 0 {name=l16 sig_type=std_logic lab=inp}

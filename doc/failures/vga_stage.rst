@@ -6,105 +6,123 @@
 vga_stage design failures
 =========================
 
-Every figure below is from the schematic netlist (``build/xschem/vga_stage.spice``),
-simulated with ngspice through ``signoff sim``. The gain-stage design benches drive
-the real ``lna_stage`` through a 1 pF cap_cmim, use ideal DC sources in place of
-``bias_mirror`` and ``gain_switch``, and load the output with 100 ohm differential,
-40 fF a side and 15 fF a side for the detector. The benches named here are the
-design bench (AC, codes and operating point), the zload bench (output impedance)
-and the p1 bench (14 GHz transient).
+Every figure below is from the schematic netlists, simulated with ngspice
+through ``signoff sim`` on the benches in ``benches/`` (sparam, p1db, load and
+stage_gain). The load bench drives 1 A into one collector and out of the
+other, so it reads the differential impedance, and its real part a side is
+half the differential real part. An earlier version of the bench drove 0.5 A
+each way and read half the true impedance. The figures of the first version
+of this note that came from it, and from design benches that were not kept
+(they held ideal DC sources in place of ``bias_mirror`` and ``gain_switch``),
+are withdrawn.
 
 1 Load resonance below the band
 -------------------------------
 
-Run: zload and design benches, typical.
+Run: load bench, typical, schematic, 2026-12-20.
 
-The first load had coils of 0.6, 0.4 and 0.15 nH and a 14 ohm supply rppd. It
-resonated near 11 GHz, and without the 100 ohm load the output impedance at 14 GHz
-was only 39 - j77 ohm a side. The 49 unit collectors give about 139 fF, not the
-110 fF expected, and with the wire estimate, the output load and the detector the
-output sees 204 fF a side. The supply rppd also put 14 ohm in series with the
-coils. Cutting the coils to 0.19, 0.2 and 0.26 nH and the supply rppd to
-2.5 ohm gives 252 - j72 ohm at 14 GHz in the stage bench. Section 6 gives the
-coil set that the channel carries.
+The first load had coils of 0.6, 0.4 and 0.15 nH (supply end first) with a
+2.5 ohm supply rppd. The coils resonated the output capacitance (the 49 unit
+collectors, the wire estimate, the 40 fF load and the detector) at 9.5 GHz,
+with 205 ohm a side at the peak. At 14 GHz the load was
+46.8 - j82.9 ohm a side, so with the 100 ohm load the collector saw 37.3 ohm a
+side against the 42 ohm that the compression budget needs.
 
 2 Input match at slow_hot
 -------------------------
 
-Run: design bench, slow_hot.
+An Nx = 8 input pair loaded the first stage's collectors enough to take the
+channel's input return loss above -8 dB at 20 GHz at slow_hot. The pair was
+cut to Nx = 5. Section 2 of the lna_stage note gives the match as it now
+stands.
 
-With an Nx = 8 input pair the channel S11 reached -6.7 dB at 20 GHz. The input
-capacitance of the pair loads the output of the first stage, whose shunt feedback
-then matches worse at the top of the band. The pair was cut to Nx = 5, which gives
--8.7 dB at slow_hot and costs about 1 dB of gain. Nx = 4 would give -9.7 dB.
+3 Gain ripple against a 250 ohm load
+------------------------------------
 
-3 Gain ripple against the 250 ohm load (open)
----------------------------------------------
-
-Run: design bench, all four corners.
-
-With 250 ohm real a side at 14 GHz the output pole (204 fF against 42 ohm) leaves
-the channel about 3 dB lower at 8 GHz than at 14 GHz. The first stage is flat
-within 0.4 dB over the band, so the ripple comes from this load. The table below
-gives the ripple of the channel over 8 to 20 GHz at the top code with the
-0.19, 0.2 and 0.26 nH coils, for R1P and R1N at 125 ohm and at 60 ohm (192 ohm
-real a side at 14 GHz).
-
-=====================  ===========  ===========  ===========  ===========
-R1P, R1N               typical      slow_hot     slow_cold    fast_cold
-=====================  ===========  ===========  ===========  ===========
-125 ohm                3.15 dB      2.78 dB      3.19 dB      3.42 dB
-60 ohm                 2.76 dB      2.44 dB      2.79 dB      3.01 dB
-=====================  ===========  ===========  ===========  ===========
-
-An optimisation of the coils and both damping networks on an ideal model of the
-load did not bring the ripple under 3 dB at every corner while the load stayed at
-250 ohm. With 125 ohm the p1 bench gives an output compression point of
--8.2 dBm at typical, -8.8 dBm at slow_hot and -7.6 dBm at fast_cold. The 60 ohm
-value lowers the loaded impedance at 14 GHz by about 0.3 dB, and its compression
-point was not simulated. Even then fast_cold stays just above 3 dB, so this choice
-is open.
+A first search aimed at 250 ohm real a side at 14 GHz as read by the 0.5 A
+bench, and found the ripple near or above 3 dB at every corner. Its figures
+came from a design bench that was not kept and are withdrawn. Section 7
+gives the load that was kept.
 
 4 Emitter-node capacitor
 ------------------------
 
-Run: design bench, typical, slow_hot and fast_cold.
-
-A cap_cmim of 300 fF to 1 pF between the two emitter nodes was tried to tilt the
-gain down with frequency and lift the 8 GHz edge. It cost far more gain than the
-8.7 ohm of 1/gm at the emitter node suggests, 1.7 to 6.6 dB at 14 GHz at typical
-and 2.6 to 8.4 dB at slow_hot, and raised the ripple at slow_hot to between 4.0
-and 5.7 dB. It was removed.
+A cap_cmim between the two emitter nodes was tried to tilt the gain down with
+frequency and lift the 8 GHz edge. It cost far more gain at 14 GHz than the
+1/gm at the emitter node suggests and made the ripple at slow_hot worse, so
+it was removed.
 
 5 Operating point at the slow corners
 -------------------------------------
 
-Run: design bench, slow_hot.
+Run: sparam bench, slow_hot, schematic, 2026-12-20 (9 min 10 s wall time).
 
-At the ss corner the first Newton step of every operating point returns NaN in
-the HBT self-heating, so ngspice falls back to gmin stepping. A deck that reset
-the circuit for each code spent over 15 minutes in true gmin stepping. Raising
-``gmin`` to 1e-10 shortened a lone operating point to 8 s but left that loop
-running past 15 minutes. The benches now change the segment lines with ``alter``
-and take about 2 minutes at slow_hot. A damping rppd drawn 0.19 um long (60 ohm
-at 2 um width) stalled the operating point twice in the same way, while the same
-value at 4 um width and 0.65 um length did not, so every rppd of the cell is at
-least 0.5 um long. The same start-up will slow any bench that solves many
-operating points at the slow corners.
+At the ss corner the first Newton step of every operating point returns NaN
+in the HBT self-heating, so ngspice falls back to gmin stepping. The benches
+change the segment lines with ``alter`` rather than resetting the circuit
+for each code. A damping rppd drawn 0.19 um long stalled the operating point,
+while the same value at 4 um width and 0.65 um length did not, so every rppd
+of the cell is at least 0.5 um long.
 
-6 Load as integrated (open)
----------------------------
+6 Sizes outside the layout rules
+--------------------------------
 
-Run: sparam bench of the sign-off configuration, four corners.
+The tail device was one npn13G2 of Nx = 12, and R1P and R1N were 2 um wide
+and 0.19 um long, most of their 60 ohm being contact resistance. The kit's
+device stops at Nx = 10 and rule Rppd.e asks for 0.50 um. The tail is now two
+devices, QT and QTB (Nx = 7 each, section 7), each with its own 18 ohm
+emitter rppd, and R1P and R1N are 4 um by 0.65 um at the same 60 ohm.
 
-The channel carries R1P and R1N at 60 ohm (w = 2 um, l = 0.19 um), the 2.5 ohm
-supply rppd and the first coil set, 0.6, 0.4 and 0.15 nH, because that
-combination was integrated and measured as a whole channel before the stage
-bench above had settled its coils. Over 8 to 20 GHz at the top code it gives a
-ripple of 2.13 dB at typical, 2.08 dB at slow_cold, 1.48 dB at fast_cold and
-3.31 dB at slow_hot, where the row is missed. Its load is below the 250 ohm real
-a side at 14 GHz that the gain stage was planned for. The 0.19 um resistor is
-shorter than the 0.5 um that section 5 found safe at the slow corners, and the
-slow-corner operating points of the sign-off run still converged. Moving to the
-0.19, 0.2 and 0.26 nH set with 60 ohm is the next step, and needs a whole-channel
-run first.
+7 Ripple and compression at slow_hot
+------------------------------------
+
+The channel missed the ripple row (3.31 dB) and the compression row
+(-10.45 dBm) at slow_hot in the sign-off run of 2026-12-19. With the true
+load figure of section 1 the cause is the same for both: the gain-stage load
+peaked at 9.5 GHz, so the gain fell towards 20 GHz at the slow corner and the
+collector impedance at 14 GHz was 12% short of the budget. The attempts are
+listed below, all at slow_hot, top code. Ripple is from the stage_gain bench
+(the sparam bench gives the same figure on the same circuit) and compression
+from the p1db bench.
+
+=====  ===============================================  ===========  ============
+No.    Change                                           ripple       OP1dB
+=====  ===============================================  ===========  ============
+1      as signed off on 2026-12-19                      3.31 dB      -10.45 dBm
+2      bottom plates, coil routes, first stage          2.13 dB      -10.78 dBm
+       re-centred (lna_stage note, section 2)
+3      gain-stage coils 0.25, 0.25 and 0.35 nH          1.85 dB      -9.50 dBm
+4      as 3, tail 7 mA                                  1.78 dB      -8.13 dBm
+=====  ===============================================  ===========  ============
+
+In attempt 2 the 8 fF routes on each output and tap lowered the resonance
+further, and compression moved the wrong way. The coil sets of
+attempt 3 were chosen from a sweep of all three values at slow_hot, typical
+and fast_cold. Smaller coils raise the 20 GHz edge and the 14 GHz load, and
+the 8 GHz edge falls, so the total was set where the fast_cold ripple (the
+highest of the four corners) stays near 2 dB. The load bench then gives
+72.4 - j135.9 ohm a side at 14 GHz at typical, 42.1 ohm a side with the
+100 ohm load, with the peak at 11.5 GHz. Attempt 4 raises the tail from 6 to
+7 mA as the plan allows, for margin against extraction. It adds 2.5 mW and
+about 0.6 dB of gain at slow_hot, and left the input return loss and mu
+within 0.2 dB and 0.001 of attempt 3.
+
+8 Operating point at 2.75 V and 85 C
+------------------------------------
+
+Run: dc bench, fast_cold, schematic, 2026-12-20.
+
+After the resizing, the dc bench's operating point at code 7, 2.75 V and
+85 C (the fast_cold run's second pass) failed gmin and source stepping, and
+the transient operating point that ngspice falls back to ran for more than
+10 minutes without an answer. Runs of that one point showed that the circuit
+was not at fault. Restoring the interstage capacitors as they were, or
+the gain switch's reservoir capacitors as one instance each, both of which
+carry no DC current, let it converge in 8 to 10 s. The operating point at
+this corner is sensitive to the order and count of the matrix entries. The
+reservoir capacitors are now one instance each with m = 3, and the two tail
+halves have their own emitter rppd. With these the whole dc bench at
+fast_cold converged in 2 min 34 s with no transient operating point. The
+margin is not understood, so a later change to any cell can bring the stall
+back. A ``.nodeset`` for the tail and cascode nodes in the dc bench is the
+next step if it does.
