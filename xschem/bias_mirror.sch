@@ -24,10 +24,10 @@ T {two unit sinks, 200 uA} 370 40 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/rppd.sym} 300 200 0 0 {name=RS[1:0] w=1e-6 l=3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 170 0 0 {name=l11 sig_type=std_logic lab=es}
 C {lab_pin.sym} 300 230 0 0 {name=l12 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 300 -200 0 0 {name=RSP w=1e-6 l=5.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 300 -200 0 0 {name=RSP w=1e-6 l=5.88e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 -230 0 0 {name=l13 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 300 -170 0 0 {name=l14 sig_type=std_logic lab=sp}
-T {1.5 kohm, keeps the sinks under 1.5 V} 370 -160 0 0 0.2 0.2 {layer=8}
+T {1.6 kohm, keeps the sinks under 1.45 V} 370 -160 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 -200 0 0 {name=PD w=8e-6 l=0.5e-6 ng=2 m=4 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -230 0 1 {name=l15 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 580 -200 0 0 {name=l16 sig_type=std_logic lab=pg}
