@@ -23,3 +23,18 @@ With 1 um long thick-oxide PMOS, the shared gate of the mirror carried about
 supply ramp the tail bases stayed near 0.2 V for 6 ns (channel transient,
 typical). The mirror devices are now 0.5 um long with half the width, a
 quarter of the gate area, at the same currents.
+
+3 Gain-stage input pair and reference sinks near 1.5 V
+------------------------------------------------------
+
+Run: dc bench, fast_cold, schematic, 2026-12-20.
+
+The dc bench's pass at 2.75 V and 85 C gave 1.487 V collector to emitter on
+the gain-stage input pair (QIP, QIN) and 1.451 V on the two reference sinks
+(QS) under the PMOS mirror, against 1.5 V and a design aim of 1.45 V that
+leaves room for extraction. The pair's collector follows vcas2, 0.2 V below
+vdd, while its emitters follow vb2, so RB2 was lengthened from 1.81 kohm to
+2.01 kohm, which lifts vb2 by 50 mV and gives the gain-stage tail the same
+50 mV more headroom. The pair then read 1.449 V. RSP above the reference
+sinks was lengthened from 1.5 kohm to 1.6 kohm, 20 mV more drop at 200 uA,
+for the sinks.

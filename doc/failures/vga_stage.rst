@@ -80,7 +80,7 @@ The channel missed the ripple row (3.31 dB) and the compression row
 (-10.45 dBm) at slow_hot in the sign-off run of 2026-12-19. With the true
 load figure of section 1 the cause is the same for both: the gain-stage load
 peaked at 9.5 GHz, so the gain fell towards 20 GHz at the slow corner and the
-collector impedance at 14 GHz was 12% short of the budget. The attempts are
+collector impedance at 14 GHz was 11% short of the budget. The attempts are
 listed below, all at slow_hot, top code. Ripple is from the stage_gain bench
 (the sparam bench gives the same figure on the same circuit) and compression
 from the p1db bench.
@@ -96,16 +96,28 @@ No.    Change                                           ripple       OP1dB
 =====  ===============================================  ===========  ============
 
 In attempt 2 the 8 fF routes on each output and tap lowered the resonance
-further, and compression moved the wrong way. The coil sets of
-attempt 3 were chosen from a sweep of all three values at slow_hot, typical
+further, and compression moved the wrong way. The coil set of attempt 3
+was chosen from a sweep of all three values at slow_hot, typical
 and fast_cold. Smaller coils raise the 20 GHz edge and the 14 GHz load, and
 the 8 GHz edge falls, so the total was set where the fast_cold ripple (the
 highest of the four corners) stays near 2 dB. The load bench then gives
-72.4 - j135.9 ohm a side at 14 GHz at typical, 42.1 ohm a side with the
+72.3 - j135.9 ohm a side at 14 GHz at typical, 42.1 ohm a side with the
 100 ohm load, with the peak at 11.5 GHz. Attempt 4 raises the tail from 6 to
 7 mA as the plan allows, for margin against extraction. It adds 2.5 mW and
 about 0.6 dB of gain at slow_hot, and left the input return loss and mu
 within 0.2 dB and 0.001 of attempt 3.
+
+The table below gives the channel as it now stands, with the bias of section
+3 of the bias_mirror note (sparam and p1db benches, schematic, 2026-12-20).
+
+==========================  =========  =========  =========  =========
+Figure                      typical    slow_cold  slow_hot   fast_cold
+==========================  =========  =========  =========  =========
+least gain, 8 to 20 GHz     20.93 dB   22.20 dB   18.08 dB   23.81 dB
+ripple                      1.88 dB    1.77 dB    1.78 dB    2.09 dB
+input return loss           -15.21 dB  -15.33 dB  -10.86 dB  -11.84 dB
+OP1dB at 14 GHz             -6.81 dBm  -6.31 dBm  -8.11 dBm  -5.89 dBm
+==========================  =========  =========  =========  =========
 
 8 Operating point at 2.75 V and 85 C
 ------------------------------------
@@ -121,8 +133,8 @@ the gain switch's reservoir capacitors as one instance each, both of which
 carry no DC current, let it converge in 8 to 10 s. The operating point at
 this corner is sensitive to the order and count of the matrix entries. The
 reservoir capacitors are now one instance each with m = 3, and the two tail
-halves have their own emitter rppd. With these the whole dc bench at
-fast_cold converged in 2 min 34 s with no transient operating point. The
-margin is not understood, so a later change to any cell can bring the stall
-back. A ``.nodeset`` for the tail and cascode nodes in the dc bench is the
+halves have their own emitter rppd. With these the dc bench converged at all
+four corners with no transient operating point, in 2 min 26 s at fast_cold
+and 2 min 30 s at slow_hot. The margin is not understood, so a later change
+to any cell can bring the stall back. A ``.nodeset`` for the tail and cascode nodes in the dc bench is the
 next step if it does.
