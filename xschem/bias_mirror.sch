@@ -24,10 +24,10 @@ T {two unit sinks, 200 uA} 370 40 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/rppd.sym} 300 200 0 0 {name=RS[1:0] w=1e-6 l=3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 170 0 0 {name=l11 sig_type=std_logic lab=es}
 C {lab_pin.sym} 300 230 0 0 {name=l12 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 300 -200 0 0 {name=RSP w=1e-6 l=5.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 300 -200 0 0 {name=RSP w=1e-6 l=5.88e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 -230 0 0 {name=l13 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 300 -170 0 0 {name=l14 sig_type=std_logic lab=sp}
-T {1.5 kohm, keeps the sinks under 1.5 V} 370 -160 0 0 0.2 0.2 {layer=8}
+T {1.6 kohm, keeps the sinks under 1.45 V} 370 -160 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 -200 0 0 {name=PD w=8e-6 l=0.5e-6 ng=2 m=4 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -230 0 1 {name=l15 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 580 -200 0 0 {name=l16 sig_type=std_logic lab=pg}
@@ -55,13 +55,13 @@ C {lab_pin.sym} 1220 -230 0 1 {name=l29 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1180 -200 0 0 {name=l30 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 1220 -170 0 1 {name=l31 sig_type=std_logic lab=vtail2}
 C {lab_pin.sym} 1220 -200 0 1 {name=l32 sig_type=std_logic lab=vdd}
-T {500 uA, tail 2 over 12} 1270 -160 0 0 0.2 0.2 {layer=8}
+T {500 uA, tail 2 over 14} 1270 -160 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/npn13G2.sym} 1200 0 0 0 {name=QT2 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1220 -30 0 1 {name=l33 sig_type=std_logic lab=vtail2}
 C {lab_pin.sym} 1180 0 0 0 {name=l34 sig_type=std_logic lab=vtail2}
 C {lab_pin.sym} 1220 30 0 1 {name=l35 sig_type=std_logic lab=et2}
 C {lab_pin.sym} 1220 0 0 1 {name=l36 sig_type=std_logic lab=vss}
-T {replica of the Nx=12 tail} 1270 40 0 0 0.2 0.2 {layer=8}
+T {replica of the two Nx=7 tail halves} 1270 40 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/rppd.sym} 1200 200 0 0 {name=RT2 w=2e-6 l=0.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 170 0 0 {name=l37 sig_type=std_logic lab=et2}
 C {lab_pin.sym} 1200 230 0 0 {name=l38 sig_type=std_logic lab=vss}
@@ -91,9 +91,10 @@ C {lab_pin.sym} 1820 -30 0 1 {name=l53 sig_type=std_logic lab=vb2}
 C {lab_pin.sym} 1780 0 0 0 {name=l54 sig_type=std_logic lab=vb2}
 C {lab_pin.sym} 1820 30 0 1 {name=l55 sig_type=std_logic lab=eb2}
 C {lab_pin.sym} 1820 0 0 1 {name=l56 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 1800 200 0 0 {name=RB2 w=1e-6 l=6.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1800 200 0 0 {name=RB2 w=1e-6 l=7.46e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 170 0 0 {name=l57 sig_type=std_logic lab=eb2}
 C {lab_pin.sym} 1800 230 0 0 {name=l58 sig_type=std_logic lab=vss}
+T {2.0 kohm, vb2 50 mV over vb1 so the gain-stage pair stays under 1.45 V} 1870 240 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/rppd.sym} 2100 -200 0 0 {name=RC1 w=2e-6 l=7.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2100 -230 0 0 {name=l59 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2100 -170 0 0 {name=l60 sig_type=std_logic lab=vcas1}
