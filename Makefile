@@ -6,6 +6,8 @@ SHELL   := /bin/bash
 PYTHON  ?= python3
 CONFIG  := signoff/licwave.toml
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 VDD     ?= 2.25
 TEMP    ?= -40
 
@@ -16,9 +18,9 @@ BENCHES := sparam codes p1db testmode channel dc power
 CORNERS := typical,slow_cold,slow_hot,fast_cold
 PIP_PACKAGES := numpy scipy scikit-rf matplotlib pytest
 
-.PHONY: all install netlist logic typical corners mc testmode test check clean
+.PHONY: all install netlist logic layout core typical corners mc testmode test check clean
 
-all: netlist logic
+all: netlist logic layout
 
 # ----------------------------------------------------------------------------
 # Schematic netlists
@@ -45,6 +47,33 @@ build/logic/licwave_tar.spice: rtl/licwave_tar.sv logic/synth.tcl logic/netlist_
 	@mkdir -p build/logic
 	TMPDIR=/tmp yosys -q -l build/logic/synth.log -c logic/synth.tcl
 	$(PYTHON) logic/netlist_to_spice.py build/logic/licwave_tar.json $@
+
+# ----------------------------------------------------------------------------
+# Drawn core
+# ----------------------------------------------------------------------------
+
+layout: build/layout/licwave_core.gds
+
+NPN_CELLS := $(patsubst %,build/layout/npn13G2_nx%.gds,1 5 10)
+
+# one KLayout process a PCell
+build/layout/npn13G2_nx%.gds: layout/npn_cell.py
+	@mkdir -p build/layout
+	KLAYOUT_PATH=$(KLAYOUT) NX=$* OUT=$@ klayout -zz -r layout/npn_cell.py > build/layout/npn13G2_nx$*.log 2>&1
+	@test -s $@ || { echo "no $@, see build/layout/npn13G2_nx$*.log"; exit 1; }
+
+# Magic reaches its prompt after a Tcl error, so the closing line is required
+build/layout/licwave_core.gds: layout/licwave_core.tcl layout/extblock.py $(NPN_CELLS)
+	rm -f $@
+	cd build/layout && PDK=ihp-sg13g2 magic -dnull -noconsole -rcfile $(MAGICRC) \
+	  $(CURDIR)/layout/licwave_core.tcl < /dev/null > magic.log 2>&1
+	@grep -q '^licwave_core.gds written' build/layout/magic.log || { echo "Magic stopped, see build/layout/magic.log"; exit 1; }
+	$(PYTHON) layout/extblock.py $@
+
+core: all
+	signoff run signoff/licwave_core.toml
+	signoff sim $(CONFIG) sparam --corner typical
+	$(PYTHON) layout/render.py build/layout/licwave_core.gds doc/plots/core_layout.png
 
 # ----------------------------------------------------------------------------
 # Benches while designing (signoff sim runs one bench at a time)
