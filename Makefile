@@ -54,7 +54,7 @@ build/logic/licwave_tar.spice: rtl/licwave_tar.sv logic/synth.tcl logic/netlist_
 
 layout: build/layout/licwave_core.gds
 
-NPN_CELLS := $(patsubst %,build/layout/npn13G2_nx%.gds,1 5 10)
+NPN_CELLS := $(patsubst %,build/layout/npn13G2_nx%.gds,1 5 7 10)
 
 # one KLayout process a PCell
 build/layout/npn13G2_nx%.gds: layout/npn_cell.py

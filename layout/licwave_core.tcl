@@ -11,7 +11,7 @@ crashbackups stop
 # The kit's PCell npn13G2 keeps its own layers, since Magic's generator draws
 # one that the DRC deck refuses.
 gds readonly true
-foreach nx {1 5 10} {
+foreach nx {1 5 7 10} {
   gds read npn13G2_nx$nx.gds
   load npn13G2_nx$nx
   select top cell
@@ -185,7 +185,7 @@ proc lna_side {s sfx} {
   stack $bx 10.78 1 2
   wire m2 0.4 $bx 10.78 $bx 10.18
   stack $bx 10.18 2 3
-  wire m3 0.4 $bx 10.18 [expr {$s * 40.0}] 10.18
+  wire m3 0.4 $bx 10.18 [expr {$s * 40.7}] 10.18
 
   # vb1 through RBP
   set rb [rppd 0.5 3.8 [expr {$s * 34}] 3]
@@ -199,17 +199,21 @@ proc lna_side {s sfx} {
   cmim 16 16 [expr {$s * 48}] 10
   stack [expr {$s * 40.5}] 10.18 3 5
   # feedback resistor from outp to the top plate
-  set rf [rppd 2 2.69 [expr {$s * 48}] 24]
+  set rf [rppd 2 2.0 [expr {$s * 48}] 24]
   stack [expr {$s * 48}] [lindex $rf 1] 2 6
   wire m6 2.2 [expr {$s * 48}] 17.0 [expr {$s * 48}] [lindex $rf 1]
   stack [expr {$s * 48}] [lindex $rf 0] 2 3
   wire m3 0.4 [expr {$s * 48}] [lindex $rf 0] [expr {$s * 48}] 26.2
 
-  # input coupling, inp on the top plates
+  # input coupling, two halves, bp on the top plates and inp on the bottom
   cmim 25.45 25.45 [expr {$s * 75}] 10
-  stack [expr {$s * 60.5}] 10.18 3 5
-  wire m3 0.4 [expr {$s * 40}] 10.18 [expr {$s * 61}] 10.18
-  wire m5 1.6 [expr {$s * 40.5}] 10.18 [expr {$s * 63.0}] 10.18
+  cmim 25.45 25.45 [expr {$s * 75}] 38
+  wire m5 1.6 [expr {$s * 40.5}] 10.18 [expr {$s * 59.0}] 10.18
+  stack [expr {$s * 59.0}] 10.18 5 6
+  wire m6 2.2 [expr {$s * 59.0}] 10.18 [expr {$s * 70}] 10.18
+  wire m6 2.2 [expr {$s * 59.0}] 10.18 [expr {$s * 59.0}] 38
+  wire m6 2.2 [expr {$s * 57.9}] 38 [expr {$s * 70}] 38
+  wire m5 1.0 [expr {$s * 88.7}] 10 [expr {$s * 88.7}] 38
 
   # cascode collector to outp on metal3
   foreach dx {-6 0 6} {
@@ -234,7 +238,7 @@ proc lna_side {s sfx} {
   cmim 16.3 16.3 $x 69
   stack [expr {$x + 1.0}] [lindex $r1 0] 2 6
   wire m6 2.2 [expr {$x + 1.0}] [lindex $r1 0] [expr {$x + 1.0}] 62.0
-  set rs [rppd 10 0.5 $x 83]
+  set rs [rppd 12.4 0.5 $x 83]
   stack [expr {$x - 1.0}] [lindex $rs 1] 2 5
   wire m5 1.6 [expr {$x - 1.0}] 76.0 [expr {$x - 1.0}] [lindex $rs 1]
   stack $x [lindex $rs 0] 2 3
@@ -244,12 +248,7 @@ proc lna_side {s sfx} {
   pin tap1$sfx metal3 [expr {$x - 1.0}] 31.0
   pin tap2$sfx metal5 [expr {$x - 1.0}] 52.0
   pin tap3$sfx metal5 [expr {$x - 1.0}] 78.0
-  cmim 25.45 25.45 [expr {$s * 75}] 38
-  wire m5 1.6 [expr {$s * 75}] 10 [expr {$s * 75}] 38
-  wire m6 2.2 [expr {$s * 91}] 8.9 [expr {$s * 91}] 39.1
-  wire m6 2.2 [expr {$s * 75}] 10 [expr {$s * 92.1}] 10
-  wire m6 2.2 [expr {$s * 75}] 38 [expr {$s * 92.1}] 38
-  pin in$sfx metal6 [expr {$s * 91}] 24
+  pin in$sfx metal5 [expr {$s * 88.7}] 24
 }
 lna_side -1 p
 lna_side 1 n
@@ -471,16 +470,24 @@ foreach {s bus_y} [list -1 $ep_y 1 $en_y] {
 }
 wire m4 0.6 [expr {$xc - 34.15}] -50.0 [expr {$xc + 34.15}] -50.0
 
-npn 10 $xc -34
-foreach s {-1 1} { dummy [expr {$xc + $s * 15.425}] -34 }
-set re [rppd 20 0.5 $xc -42]
-wire m2 6.0 $xc -34.5 $xc [expr {[lindex $re 0] - 0.1}]
+# tail in two halves, each with its own emitter resistor
+foreach s {-1 1} {
+  set tx [expr {$xc + $s * 9.1}]
+  npn 7 $tx -34
+  dummy [expr {$xc + $s * 21.75}] -34
+  set re [rppd 11.1 0.5 $tx -42]
+  wire m2 4.0 $tx -34.5 $tx [expr {[lindex $re 0] - 0.1}]
+  wire m2 2.0 $tx [lindex $re 1] $tx -75.0
+  stack $tx -75.0 1 2
+}
+rect m1 [expr {$xc - 2.7}] -35.26 [expr {$xc + 2.7}] -35.02
+rect m1 [expr {$xc - 2.7}] -32.98 [expr {$xc + 2.7}] -32.54
 
 # tail base, vtail2
-rect m1 [expr {$xc - 9.2}] -35.5 [expr {$xc - 8.8}] -35.02
-stack [expr {$xc - 9.0}] -35.3 1 3
-wire m3 0.6 [expr {$xc - 9.0}] -35.3 [expr {$xc - 9.0}] -48.0
-wire m3 0.6 [expr {$xc - 9.0}] -48.0 [expr {$xc + 25.0}] -48.0
+rect m1 [expr {$xc - 15.4}] -35.5 [expr {$xc - 15.0}] -35.02
+stack [expr {$xc - 15.2}] -35.3 1 3
+wire m3 0.6 [expr {$xc - 15.2}] -35.3 [expr {$xc - 15.2}] -48.0
+wire m3 0.6 [expr {$xc - 15.2}] -48.0 [expr {$xc + 25.0}] -48.0
 
 # vcas2 down from its trunk
 set vx [dict get $trunk_x vcas2]
@@ -504,9 +511,7 @@ set vss_y -75.0
 rect psubdiff [expr {$xc - 40.2}] [expr {$vss_y - 0.5}] [expr {$xc + 40.2}] [expr {$vss_y + 0.5}]
 rect psubdiffcont [expr {$xc - 40}] [expr {$vss_y - 0.3}] [expr {$xc + 40}] [expr {$vss_y + 0.3}]
 rect m1 [expr {$xc - 40}] [expr {$vss_y - 0.4}] [expr {$xc + 40}] [expr {$vss_y + 0.4}]
-wire m2 2.0 $xc [lindex $re 1] $xc $vss_y
-stack $xc $vss_y 1 2
-foreach {dx top} {19.8 -18.75 15.425 -32.75} {
+foreach {dx top} {19.8 -18.75 21.75 -32.75} {
   foreach s {-1 1} {
     set x [expr {$xc + $s * $dx - 2.7}]
     rect m1 [expr {$x - 0.2}] $vss_y [expr {$x + 0.2}] $top
@@ -550,7 +555,7 @@ foreach {s sfx} {-1 p 1 n} {
   cmim 7.75 7.75 $x 113
   stack $x [lindex $r2 0] 2 6
   wire m6 2.2 $x [lindex $r2 0] $x 110.0
-  set r1 [rppd 2 0.5 $x 122]
+  set r1 [rppd 4 0.65 $x 122]
   stack [expr {$x - 1.0}] [lindex $r1 1] 2 5
   wire m5 1.6 [expr {$x - 1.0}] 116.0 [expr {$x - 1.0}] [lindex $r1 1]
   pin tap2$sfx metal5 [expr {$x - 1.0}] 118.0
@@ -597,7 +602,7 @@ set units {
   C1 {sc1 iref ec1 1 3}
   C2 {sc2 iref ec2 1 3}
   C2 {sc2 iref ec2 1 3}
-  B2 {vb2 vb2 eb2 1 6.7}
+  B2 {vb2 vb2 eb2 1 7.46}
   T2 {vtail2 vtail2 et2 2 0.7}
   D {}
 }
@@ -786,18 +791,17 @@ place_cell lna_stage 0 0
 place_cell vga_stage $gx $gy
 place_cell bias_mirror $bx $by
 
-# interstage coupling, l1_out on the top plates
+# interstage coupling, l1_out on the bottom plates
 foreach s {-1 1} {
   set x [expr {$s * 50.0}]
   stack $x 26.2 3 5
   wire m3 0.6 [expr {$s * 48.0}] 26.2 $x 26.2
-  wire m5 0.8 $x 26.2 $x 176.0
-  stack $x 176.0 5 6
+  wire m5 0.8 $x 26.2 $x 182.0
   cmim 25 25 $x [expr {$gy - 21.3}]
-  wire m6 2.2 $x 176.0 $x 182.0
-  set ix [expr {$s * 38.5}]
+  set ix [expr {$s * 30.0}]
   wire m3 0.4 [expr {$s * 34.0}] [expr {$gy - 21.3}] $ix [expr {$gy - 21.3}]
-  stack $ix [expr {$gy - 21.3}] 3 5
+  stack $ix [expr {$gy - 21.3}] 3 6
+  wire m6 2.2 $ix [expr {$gy - 21.3}] [expr {$s * 40.0}] [expr {$gy - 21.3}]
 }
 
 # bias lines on metal7
@@ -842,8 +846,8 @@ proc port_label {name layer x y} {
   rect $m [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
   pin $name $layer $x $y
 }
-port_label rf_inp metal6 -91 24
-port_label rf_inn metal6 91 24
+port_label rf_inp metal5 -88.7 24
+port_label rf_inn metal5 88.7 24
 port_label l1_outp metal3 -30 26.2
 port_label l1_outn metal3 30 26.2
 foreach {s sfx} {-1 p 1 n} {
