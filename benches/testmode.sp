@@ -12,29 +12,24 @@ Vdl   vdd_logic 0 {vdd_logic}
 Iref  0 iref      {iref}
 
 * ----------------------------------------------------------------------------
-* Register sequence, 50 ns windows
+* Register sequence, 36 ns windows
 * ----------------------------------------------------------------------------
-* The window is a whole number of sclk periods, so every window sees the same
-* clock phase. Each sends five sclk pulses, rising at 0.9, 2.9, 4.9, 6.9 and
-* 8.9 ns, which shift force, det_en and the code MSB first, and loads the
-* shadow at 10 ns. A code change kicks det_out through the output's common
-* mode for about 20 ns, so the zero-input value is read at 36 to 38.5 ns and
-* the tone from 46 to 47 ns. One window at code 7 comes first, since det_out
-* takes about 50 ns to settle after det_en rises.
+* sload rises at 14 + 36 j ns, j = 0 to 8. Load 0 sets force and det_en with
+* code 0 and lets the detector settle. Load j sets code j - 1. The five bits
+* of each load (force, det_en, code MSB first) are shifted by sclk bursts
+* rising at 4.9 to 12.9 ns after the previous window, while the tone is off.
 Vrst  rstd  0 pwl(0 0 2n 0 2.1n {vdd_logic})
 Vfree free  0 pulse(0 {vdd_logic} 0.9n 0.1n 0.1n 0.9n 2n)
-Vbrst burst 0 pulse(0 1 4n 0.1n 0.1n 9.8n 50n)
+Vbrst burst 0 pulse(0 1 3n 0.1n 0.1n 10.4n 36n)
 Bclk  clkd  0 v = v(free)*v(burst)
-Vld   loadd 0 pulse(0 {vdd_logic} 14n 0.1n 0.1n 1.9n 50n)
-* sdata: per window at 4 + 50 k ns, bit j from 2 j to 2 j + 2 ns
-Vdat  datad 0 pwl(0n 0 4n 0 4.1n {vdd_logic} 14n {vdd_logic} 14.1n 0 54n 0 54.1n {vdd_logic}
-+ 64n {vdd_logic} 64.1n 0 104n 0 104.1n {vdd_logic} 112n {vdd_logic} 112.1n 0 154n 0
-+ 154.1n {vdd_logic} 160n {vdd_logic} 160.1n 0 162n 0 162.1n {vdd_logic} 164n {vdd_logic}
-+ 164.1n 0 204n 0 204.1n {vdd_logic} 210n {vdd_logic} 210.1n 0 254n 0 254.1n {vdd_logic}
-+ 258n {vdd_logic} 258.1n 0 260n 0 260.1n {vdd_logic} 264n {vdd_logic} 264.1n 0 304n 0
-+ 304.1n {vdd_logic} 308n {vdd_logic} 308.1n 0 310n 0 310.1n {vdd_logic} 312n {vdd_logic}
-+ 312.1n 0 354n 0 354.1n {vdd_logic} 358n {vdd_logic} 358.1n 0 362n 0 362.1n {vdd_logic}
-+ 364n {vdd_logic} 364.1n 0 404n 0 404.1n {vdd_logic} 408n {vdd_logic} 408.1n 0)
+Vld   loadd 0 pulse(0 {vdd_logic} 14n 0.1n 0.1n 1.9n 36n)
+* sdata: bit i of load j from 2 i - 10 to 2 i - 8 ns about its sload edge
+Vdat  datad 0 pwl(0 0 4.0n 0 4.1n 1 8.0n 1 8.1n 0 40.0n 0 40.1n 1 44.0n 1 44.1n 0 76.0n 0
++ 76.1n 1 80.0n 1 80.1n 0 84.0n 0 84.1n 1 86.0n 1 86.1n 0 112.0n 0 112.1n 1 116.0n 1
++ 116.1n 0 118.0n 0 118.1n 1 120.0n 1 120.1n 0 148.0n 0 148.1n 1 152.0n 1 152.1n 0 154.0n 0
++ 154.1n 1 158.0n 1 158.1n 0 184.0n 0 184.1n 1 190.0n 1 190.1n 0 220.0n 0 220.1n 1 226.0n 1
++ 226.1n 0 228.0n 0 228.1n 1 230.0n 1 230.1n 0 256.0n 0 256.1n 1 264.0n 1 264.1n 0 292.0n 0
++ 292.1n 1 302.0n 1 302.1n 0)
 Rrst  rstd  rst_n 100
 Rclk  clkd  sclk  100
 Rld   loadd sload 100
@@ -44,9 +39,12 @@ Rc1   code_in1 0 100
 Rc2   code_in2 0 100
 
 * ----------------------------------------------------------------------------
-* Tone, on from 39 to 47 ns of each code window
+* Tone, on from 8 to 18 ns after each code's sload
 * ----------------------------------------------------------------------------
-Vgate gate 0 pulse(0 1 93n 0.1n 0.1n 7.9n 50n)
+* The zero-input value is read from 7 to 8 ns and the tone from 16.9 to
+* 17.9 ns.
+* The same reading 2 ns earlier shows how far each one still moves.
+Vgate gate 0 pulse(0 1 57.95n 0.1n 0.1n 9.9n 36n)
 Bsp   sp 0 v = {emf/2}*sin(2*pi*14e9*time)*v(gate)
 Bsn   sn 0 v = {-emf/2}*sin(2*pi*14e9*time)*v(gate)
 Rp1   sp rf_inp 50
@@ -61,31 +59,53 @@ Xdut rf_inp rf_inn rf_outp rf_outn iref det_out
 + code_in0 code_in1 code_in2 sclk sdata sload rst_n vdd vdd_logic 0 licwave
 
 .control
-save v(det_out)
-tran 10p 454n 0 40p
-wrdata det_out.txt v(det_out)
-foreach code 7 6 5 4 3 2 1 0
-  let start = 4e-9 + 50e-9*(8 - $code)
-  let z1 = start + 36e-9
-  let z2 = start + 38.5e-9
-  let t1 = start + 46e-9
-  let t2 = start + 47e-9
+* The deck reruns itself as pass.sp, written from the netlist that ran with
+* every HBT's collector and emitter saved, so that the run's greatest VCE
+* covers whatever the blocks hold today. The lines below the quit run there.
+shell PYTHONPATH=$ROOT python3 -m licwave.post hbt_scripts .
+source pass.sp
+quit
+
+save v(det_out) v(gate)
+tran 10p 320.5n 0 40p
+
+foreach code 0 1 2 3 4 5 6 7
+  let load = 50e-9 + 36e-9*$code
+  let z1 = load + 5e-9
+  let z2 = load + 6e-9
+  let z3 = load + 7e-9
+  let z4 = load + 8e-9
+  let t1 = load + 14.9e-9
+  let t2 = load + 15.9e-9
+  let t3 = load + 16.9e-9
+  let t4 = load + 17.9e-9
   * a failed meas keeps its old value, so an absurd one is set first
-  let zread{$code} = 1e3
-  let tread{$code} = 1e3
-  meas tran zread{$code} avg v(det_out) from=$&z1 to=$&z2
-  meas tran tread{$code} avg v(det_out) from=$&t1 to=$&t2
+  let ze{$code} = 1e3
+  let zr{$code} = 1e3
+  let te{$code} = 1e3
+  let tr{$code} = 1e3
+  meas tran ze{$code} avg v(det_out) from=$&z1 to=$&z2
+  meas tran zr{$code} avg v(det_out) from=$&z3 to=$&z4
+  meas tran te{$code} avg v(det_out) from=$&t1 to=$&t2
+  meas tran tr{$code} avg v(det_out) from=$&t3 to=$&t4
 end
+let rf_on = 1e3
+meas tran rf_on integ v(gate) from=0 to=320.5n
+
 * the readings go to a plot of their own, so that wrdata gives no time scale
 setplot new
 let zero = vector(8)
 let tone = vector(8)
+let zero_early = vector(8)
+let tone_early = vector(8)
 foreach code 0 1 2 3 4 5 6 7
-  let zero[$code] = tran1.zread{$code}
-  let tone[$code] = tran1.tread{$code}
+  let zero[$code] = tran1.zr{$code}
+  let tone[$code] = tran1.tr{$code}
+  let zero_early[$code] = tran1.ze{$code}
+  let tone_early[$code] = tran1.te{$code}
 end
-wrdata readings.txt zero tone
-let rf_time_ns = 8*8
+wrdata readings.txt zero tone zero_early tone_early
+let rf_time_ns = 1e9*tran1.rf_on
 print rf_time_ns
 .endc
 .end

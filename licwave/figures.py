@@ -107,23 +107,56 @@ def compression_point(pin_dbm, pout_dbm, drop_db=1.0):
     return pout[index - 1] + share * (pout[index] - pout[index - 1])
 
 
-def detector_figures(zero_volts, tone_volts):
+def detector_figures(zero_volts, tone_volts, rising=False):
     """Detector cut for each code step down and the lowest code's reading.
 
-    Both arguments are det_out by code, 0 upward; a reading is the fall
-    from the zero-input value.
+    Both arguments are det_out by code, 0 upward. A reading is the move from
+    the zero-input value, a fall unless rising is set.
     """
     zero = np.asarray(zero_volts, dtype=float)
     tone = np.asarray(tone_volts, dtype=float)
-    if zero.shape != tone.shape or zero.size < 2:
+    if zero.shape != tone.shape or zero.ndim != 1 or zero.size < 2:
         raise ValueError("zero-input and tone readings must pair up, two codes or more")
-    reading = zero - tone
+    if not (np.all(np.isfinite(zero)) and np.all(np.isfinite(tone))):
+        raise ValueError("a detector reading is nan or inf")
+    reading = tone - zero if rising else zero - tone
     if reading[-1] <= 0:
         raise ValueError("no reading at the top code")
     upper = reading[1:]
     # a step from a code that reads nothing has cut nothing
     cuts = np.where(upper > 0, 100 * (1 - reading[:-1] / np.where(upper > 0, upper, 1)), 0.0)
     return {"det_cut_min_pct": cuts.min(), "det_low_mv": 1e3 * reading[0]}
+
+
+def settling_figures(zero_volts, tone_volts, zero_early_volts, tone_early_volts):
+    """How far each reading moved over the last part of its window, in uV.
+
+    The early values are the same averages taken a fixed time before the
+    reading. Keys name the code and the window (zero or tone).
+    """
+    columns = [np.asarray(c, dtype=float) for c in
+               (zero_volts, tone_volts, zero_early_volts, tone_early_volts)]
+    if any(c.shape != columns[0].shape or c.ndim != 1 for c in columns) or columns[0].size < 1:
+        raise ValueError("settling needs four equal columns, one row a code")
+    if not all(np.all(np.isfinite(c)) for c in columns):
+        raise ValueError("a settling value is nan or inf")
+    zero, tone, zero_early, tone_early = columns
+    moves = {}
+    for code in range(zero.size):
+        moves[f"zero_move_uv_code{code}"] = 1e6 * (zero[code] - zero_early[code])
+        moves[f"tone_move_uv_code{code}"] = 1e6 * (tone[code] - tone_early[code])
+    return moves
+
+
+def greatest_vce(maxima, names):
+    """Greatest collector-emitter voltage and the device that reaches it."""
+    values = np.asarray(maxima, dtype=float)
+    if values.ndim != 1 or values.size == 0 or values.size != len(names):
+        raise ValueError(f"{values.size} VCE maxima for {len(names)} HBTs")
+    if not np.all(np.isfinite(values)):
+        raise ValueError("a VCE maximum is nan or inf")
+    worst = int(np.argmax(values))
+    return values[worst], names[worst]
 
 
 # ----------------------------------------------------------------------------

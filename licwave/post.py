@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from . import figures
-from .spdata import BenchDataError, read_complex, read_real
+from .spdata import BenchDataError, read_complex, read_real, read_table
 
 CODES = range(8)
 TOP_CODE = 7
@@ -77,12 +77,76 @@ def p1db(folder):
 
 
 def testmode(folder):
-    _, values = read_real(folder / "readings.txt", 2)
-    if values.shape[0] != len(CODES):
+    table = read_table(folder / "readings.txt", 8)
+    if table.shape[0] != len(CODES):
         raise BenchDataError("readings.txt must hold one row a code")
-    if np.any(np.abs(values) > 5):
+    # wrdata pairs every vector with the index column of its plot
+    zero, tone, zero_early, tone_early = (table[:, column] for column in (1, 3, 5, 7))
+    if np.any(np.abs(table[:, 1::2]) > 5):
         raise BenchDataError("a det_out reading lies outside the supplies: a measure failed")
-    return figures.detector_figures(values[:, 0], values[:, 1])
+    result = figures.detector_figures(zero, tone, rising=True)
+    result.update(figures.settling_figures(zero, tone, zero_early, tone_early))
+    result["vce_max_v"] = run_vce_max(folder)
+    return result
+
+
+# ----------------------------------------------------------------------------
+# Greatest collector-emitter voltage over a transient
+# ----------------------------------------------------------------------------
+
+def _run_hbts(folder):
+    from .netlist import hbt_terminals
+
+    hbts = hbt_terminals([folder / "run.sp", folder / "cells.spice"])
+    if not hbts:
+        raise BenchDataError("no HBT in the netlist that ran")
+    return hbts
+
+
+def _node(name):
+    return "0" if name in ("0", "gnd") else name
+
+
+def hbt_scripts(folder):
+    """Second-pass deck that saves every HBT's collector and emitter and writes
+    each one's greatest VCE over the run, one row an HBT in netlist order.
+
+    The pass is the deck that ran with its first-pass lines (those naming
+    hbt_scripts, pass.sp or quit) taken out.
+    """
+    hbts = _run_hbts(folder)
+    nodes = sorted({_node(n) for _, c, _, e in hbts for n in (c, e)} - {"0"})
+    save = [f"save v({node})" for node in nodes]
+    vce = ["let hbt_vce = vector(%d)" % len(hbts)]
+    for index, (_, c, _, e) in enumerate(hbts):
+        collector = "0" if _node(c) == "0" else f"v({c})"
+        emitter = "0" if _node(e) == "0" else f"v({e})"
+        vce.append(f"let hbt_vce[{index}] = vecmax({collector}-{emitter})")
+    vce += ["setplot new", "let vce_max = tran1.hbt_vce", "wrdata hbt_vce.txt vce_max"]
+    lines, opened, closed = [], False, False
+    for line in (folder / "run.sp").read_text().splitlines():
+        word = line.strip().lower()
+        if "hbt_scripts" in word or "pass.sp" in word or word == "quit":
+            continue
+        if word.startswith(".endc") and opened and not closed:
+            lines += vce
+            closed = True
+        lines.append(line)
+        if word.startswith(".control") and not opened:
+            lines += save
+            opened = True
+    if not (opened and closed):
+        raise BenchDataError("run.sp holds no control block")
+    (folder / "pass.sp").write_text("\n".join(lines) + "\n")
+    return {}
+
+
+def run_vce_max(folder):
+    hbts = _run_hbts(folder)
+    _, values = read_real(folder / "hbt_vce.txt", 1)
+    value, name = figures.greatest_vce(values[:, 0], [path for path, *_ in hbts])
+    print(f"testmode: greatest VCE {value:.4f} V at {name}", file=sys.stderr)
+    return value
 
 
 # each window ends just before the code pins change, or at the end of the run
@@ -115,7 +179,8 @@ def dc(folder):
     return figures.operating_figures(points, hbts, TAILS, INPUTS)
 
 
-BENCHES = {"dc": dc, "sparam": sparam, "codes": codes, "p1db": p1db, "testmode": testmode, "channel": channel}
+BENCHES = {"dc": dc, "sparam": sparam, "codes": codes, "p1db": p1db, "testmode": testmode, "channel": channel,
+           "hbt_scripts": hbt_scripts}
 
 
 def main(argv=None):

@@ -1,0 +1,13 @@
+* two-HBT deck for the testmode measurement tests
+.include cells.spice
+Vdd vdd 0 2.5
+Xdut vdd out 0 pair
+.control
+shell PYTHONPATH=$ROOT python3 -m licwave.post hbt_scripts .
+source pass.sp
+quit
+
+save v(out)
+tran 1n 10n
+.endc
+.end
