@@ -6,6 +6,8 @@ licwave detector step bench
 Vdd   vdd       0 {vdd}
 Vdl   vdd_logic 0 {vdd_logic}
 Iref  0 iref      {iref}
+* 0.3 % more reference current from 80 ns, as a code change can move vmir
+Istep 0 iref      pwl(0 0 80n 0 80.1n {0.003*iref})
 
 * reference diode of bias_mirror, the detector's vmir
 XQM   iref iref em 0 npn13G2 Nx=1
@@ -32,7 +34,7 @@ Xdet rf_outp rf_outn det_en iref vdd_logic det_out vdd 0 power_detector
 
 .control
 save v(det_out)
-tran 10p 80n 0 20p
+tran 10p 100n 0 20p
 meas tran zero avg v(det_out) from=18n to=19n
 meas tran high avg v(det_out) from=49n to=50n
 meas tran peak max v(det_out) from=20n to=50n
@@ -47,6 +49,8 @@ meas tran fall_at when v(det_out)=back+band fall=1 from=50n
 let rise_ns = 1e9*(rise_at-20e-9)
 let fall_ns = 1e9*(fall_at-50e-9)
 let return_mv = 1e3*(back-zero)
-print step_mv overshoot_pct rise_ns fall_ns return_mv
+meas tran moved avg v(det_out) from=89n to=90n
+let iref_shift_mv = 1e3*(moved-back)
+print step_mv overshoot_pct rise_ns fall_ns return_mv iref_shift_mv
 .endc
 .end

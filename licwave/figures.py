@@ -128,23 +128,28 @@ def detector_figures(zero_volts, tone_volts, rising=False):
     return {"det_cut_min_pct": cuts.min(), "det_low_mv": 1e3 * reading[0]}
 
 
-def settling_figures(zero_volts, tone_volts, zero_early_volts, tone_early_volts):
+def settling_figures(windows):
     """How far each reading moved over the last part of its window, in uV.
 
-    The early values are the same averages taken a fixed time before the
-    reading. Keys name the code and the window (zero or tone).
+    windows maps a window's name to (reading, reading a fixed time earlier),
+    each by code. Keys are NAME_move_uv_codeK.
     """
-    columns = [np.asarray(c, dtype=float) for c in
-               (zero_volts, tone_volts, zero_early_volts, tone_early_volts)]
-    if any(c.shape != columns[0].shape or c.ndim != 1 for c in columns) or columns[0].size < 1:
-        raise ValueError("settling needs four equal columns, one row a code")
-    if not all(np.all(np.isfinite(c)) for c in columns):
-        raise ValueError("a settling value is nan or inf")
-    zero, tone, zero_early, tone_early = columns
     moves = {}
-    for code in range(zero.size):
-        moves[f"zero_move_uv_code{code}"] = 1e6 * (zero[code] - zero_early[code])
-        moves[f"tone_move_uv_code{code}"] = 1e6 * (tone[code] - tone_early[code])
+    size = None
+    for name, (now, before) in windows.items():
+        now = np.asarray(now, dtype=float)
+        before = np.asarray(before, dtype=float)
+        if now.ndim != 1 or now.shape != before.shape or now.size == 0:
+            raise ValueError(f"{name}: readings and earlier readings must pair up by code")
+        if size is not None and now.size != size:
+            raise ValueError(f"{name}: {now.size} codes where {size} were read")
+        size = now.size
+        if not (np.all(np.isfinite(now)) and np.all(np.isfinite(before))):
+            raise ValueError(f"{name}: a settling value is nan or inf")
+        for code in range(now.size):
+            moves[f"{name}_move_uv_code{code}"] = 1e6 * (now[code] - before[code])
+    if not moves:
+        raise ValueError("no window to judge")
     return moves
 
 

@@ -77,15 +77,20 @@ def p1db(folder):
 
 
 def testmode(folder):
-    table = read_table(folder / "readings.txt", 8)
+    table = read_table(folder / "readings.txt", 12)
     if table.shape[0] != len(CODES):
         raise BenchDataError("readings.txt must hold one row a code")
-    # wrdata pairs every vector with the index column of its plot
-    zero, tone, zero_early, tone_early = (table[:, column] for column in (1, 3, 5, 7))
-    if np.any(np.abs(table[:, 1::2]) > 5):
+    # wrdata pairs every vector with the plot's first one, so values sit in odd columns
+    zero, tone, after, zero_early, tone_early, after_early = (table[:, c] for c in range(1, 12, 2))
+    if np.any(np.abs(table) > 5):
         raise BenchDataError("a det_out reading lies outside the supplies: a measure failed")
-    result = figures.detector_figures(zero, tone, rising=True)
-    result.update(figures.settling_figures(zero, tone, zero_early, tone_early))
+    # the zero-input value is read before and after the tone, so a linear drift cancels
+    baseline = 0.5 * (zero + after)
+    result = figures.detector_figures(baseline, tone, rising=True)
+    result.update(figures.settling_figures({
+        "zero": (zero, zero_early), "tone": (tone, tone_early), "after": (after, after_early)}))
+    for code in CODES:
+        result[f"baseline_drift_uv_code{code}"] = 1e6 * (after[code] - zero[code])
     result["vce_max_v"] = run_vce_max(folder)
     return result
 
@@ -117,7 +122,7 @@ def hbt_scripts(folder):
     hbts = _run_hbts(folder)
     nodes = sorted({_node(n) for _, c, _, e in hbts for n in (c, e)} - {"0"})
     save = [f"save v({node})" for node in nodes]
-    vce = ["let hbt_vce = vector(%d)" % len(hbts)]
+    vce = ["setplot tran1", "let hbt_vce = vector(%d)" % len(hbts)]
     for index, (_, c, _, e) in enumerate(hbts):
         collector = "0" if _node(c) == "0" else f"v({c})"
         emitter = "0" if _node(e) == "0" else f"v({e})"

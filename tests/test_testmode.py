@@ -48,15 +48,21 @@ def test_detector_figures_refuse_nan_and_unpaired_rows():
 # ----------------------------------------------------------------------------
 
 def test_settling_gives_each_move_with_its_sign():
-    moves = figures.settling_figures([1.0, 1.1], [1.2, 1.3], [0.9999, 1.1], [1.2, 1.3002])
+    moves = figures.settling_figures({"zero": ([1.0, 1.1], [0.9999, 1.1]),
+                                      "tone": ([1.2, 1.3], [1.2, 1.3002])})
     assert moves["zero_move_uv_code0"] == pytest.approx(100.0)
     assert moves["zero_move_uv_code1"] == pytest.approx(0.0, abs=1e-6)
     assert moves["tone_move_uv_code1"] == pytest.approx(-200.0)
+    assert len(moves) == 4
 
 
-def test_settling_refuses_inf():
+def test_settling_refuses_inf_and_unequal_windows():
     with pytest.raises(ValueError):
-        figures.settling_figures([1.0], [1.2], [np.inf], [1.2])
+        figures.settling_figures({"zero": ([1.0], [np.inf])})
+    with pytest.raises(ValueError):
+        figures.settling_figures({"zero": ([1.0, 1.1], [1.0, 1.1]), "tone": ([1.2], [1.2])})
+    with pytest.raises(ValueError):
+        figures.settling_figures({})
 
 
 def test_greatest_vce_in_both_orders():
@@ -79,12 +85,15 @@ def _folder(tmp_path, readings=True, vce=True):
     for name in ("run.sp", "cells.spice"):
         shutil.copy(CASES / name, tmp_path / name)
     if readings:
-        # zero rises 1 mV a code, readings 3, 6, 12, ... mV, each settled but code 2's zero
+        # readings 3, 6, 12, ... mV above the mean of the zero values around the
+        # tone, which drift up 0.2 mV within each code; code 2's first zero still moves
         zero = 0.4 + 0.001 * np.arange(8)
-        tone = zero + 0.003 * 2.0 ** np.arange(8)
+        after = zero + 0.0002
+        tone = zero + 0.0001 + 0.003 * 2.0 ** np.arange(8)
         zero_early = zero.copy()
         zero_early[2] -= 50e-6
-        rows = [f"{k} {zero[k]} {k} {tone[k]} {k} {zero_early[k]} {k} {tone[k]}" for k in range(8)]
+        columns = [zero, tone, after, zero_early, tone, after]
+        rows = [" ".join(f"{zero[k]} {column[k]}" for column in columns) for k in range(8)]
         (tmp_path / "readings.txt").write_text("\n".join(rows) + "\n")
     if vce:
         (tmp_path / "hbt_vce.txt").write_text("0 1.31\n1 0.82\n")
@@ -97,6 +106,7 @@ def test_testmode_folder(tmp_path):
     assert result["det_cut_min_pct"] == pytest.approx(50.0)
     assert result["zero_move_uv_code2"] == pytest.approx(50.0)
     assert result["tone_move_uv_code7"] == pytest.approx(0.0, abs=1e-6)
+    assert result["baseline_drift_uv_code5"] == pytest.approx(200.0)
     assert result["vce_max_v"] == pytest.approx(1.31)
 
 
@@ -130,7 +140,7 @@ def test_second_pass_saves_every_hbt_and_drops_the_first_pass(tmp_path):
     assert "save v(xdut.ea)" in text and "save v(out)" in text and "save v(vdd)" in text
     assert "let hbt_vce[0] = vecmax(v(vdd)-v(xdut.ea))" in text
     assert "let hbt_vce[1] = vecmax(v(out)-0)" in text
-    assert text.index("let hbt_vce[1]") < text.index(".endc")
+    assert text.index("setplot tran1") < text.index("let hbt_vce[1]") < text.index(".endc")
 
 
 def test_second_pass_needs_a_control_block(tmp_path):

@@ -1,12 +1,17 @@
 power_detector design failures
 ==============================
 
-The notes below record what failed while the squaring detector was brought up.
-Every figure comes from the schematic netlist in ngspice, run through
-``signoff sim`` with scratch benches: a transient with the 14 GHz tone gated
-over eight levels (15 ns on, 15 ns off, det_out into 1 Mohm and 10 pF), an
-operating point with det_en high and low, and an AC run for the input
-capacitance.
+The detector is a squaring pair (Q1, Q2, Nx = 2, emitters on a shared 110 ohm
+resistor) against a matched replica pair (Q5, Q6) that carries no signal. The
+pair current is mirrored into the load RL, and the replica current and a
+bleed are drawn from it, so det_out rises by RL times the squared part of the
+pair current. The replica's bases take the output's common mode from a
+10 kohm divider across the output, so a common-mode step at a code change
+moves both pairs alike. A follower with a current-sense pull-down drives the
+pin. Notes
+1 to 7 record the first detector, whose reading was a fall of det_out. Notes
+8 to 13 record the present one. Figures come from the schematic netlist in
+ngspice.
 
 1 Class-A follower could not pull 10 pF down
 --------------------------------------------
@@ -78,3 +83,70 @@ With a 15 ns delay the overlap at slow_hot pulled the load node to 0.59 V and
 det_out to 0.13 V, and det_out needed more than 40 ns to recover. The delay was
 shortened to a 7.5 ns time constant. A det_en change still needs about 50 ns
 before det_out is back within a few mV.
+
+8 Falling reading left no room for the follower
+-----------------------------------------------
+
+With the reading as a fall of det_out, the follower's collector sat at a
+fixed clamp, so its collector-emitter voltage grew by the whole reading. At
+fast_cold, code 7 and -35 dBm the reading was 0.71 V and the follower settled
+at 1.51 V and peaked at 1.70 V. The reading now rises. The follower's
+collector sits about 0.45 V under vdd, so its collector-emitter voltage is
+the rest drop in RL plus about 0.3 V, less the reading, and it falls as the
+reading grows. The top reading is held near 0.5 V at fast_cold by the shared
+emitter resistors and by a pair current that rises about fourfold from -40 C
+to 85 C, which also keeps the lowest code above 2 mV at slow_hot.
+
+9 Bias nodes settled over tens of ns
+------------------------------------
+
+The first detector kept 54 fF and 600 fF decoupling on its base lines behind
+40 kohm dividers, so a code change moved det_out for about 25 ns. The base
+resistors are now 5 kohm (0.3 ns with the coupling capacitors), the dividers
+carry no capacitor, and the replica pair has its own divider, so pair base
+current leaves the replica current alone.
+
+10 Rest drop too large, sink in triode
+--------------------------------------
+
+A rest drop of more than 1.2 V in RL at slow_hot left det_out under 0.2 V,
+so the hv NMOS sink left saturation and det_out was slow to follow a code's
+reading. The load is now 17 kohm with a rest drop of 0.8 to 1.0 V.
+
+11 Class-A follower too slow for the pin
+----------------------------------------
+
+A plain follower with a 300 uA sink and a 100 ohm series resistor settled the
+10 pF pin with a time constant near 3 ns at slow_hot, set by VT/I, RL/beta
+and the series resistor together. In det_step.sp at slow_hot it took 13.5 ns
+to come within 1 % of a 191 mV rising step and 16.5 ns for the falling one.
+The series resistor is now about 25 ohm, and the follower current is sensed
+in R4, whose drop turns on MS and the pull-down M7 when det_out is above its
+target, so the output resistance is divided by the loop gain.
+
+12 Zero-input value followed vmir
+---------------------------------
+
+In the whole channel at typical the zero-input value still fell 1 to 4.5 mV
+over the 2 ns before it was read, and more at higher codes, so the readings
+of codes 0 to 5 came out 0.3 to 12 mV with cuts from 30 % to 85 %
+(testmode.sp as in commit cf7e0aa, 36 ns windows). The bleed and the other
+sinks took vmir directly, and the rest drop follows the bleed, so det_out
+moves by the rest drop over VT plus the bleed's emitter drop, about 7 mV for
+1 mV of vmir. Every sink of the detector now takes vmf,
+vmir through 10 kohm and 8.4 pF (84 ns). det_step.sp steps iref by 0.3 % and
+prints how far det_out has moved 10 ns later (iref_shift_mv). The bench reads the zero-input value before and
+after the tone and takes their mean, so what drift is left cancels to first
+order, and it prints that drift for each code.
+
+13 Code changes kicked det_out through the output common mode
+-------------------------------------------------------------
+
+With vmir filtered, det_out still dipped 10 to 25 mV from 3 to 5 ns after
+each code change at typical and took about 8 ns to recover, more at higher
+codes (testmode.sp as in commit 6b0f0c1 with the detector of that commit).
+The output's DC level moves a few mV a code, and the coupling capacitors pass
+that step to the pair's bases but not to the replica's, so only the pair
+current moved. The replica's bases now see the same step through two
+coupling capacitors from the midpoint of RMP and RMN, which is AC ground for
+the differential signal and adds 10 kohm across the output.
