@@ -10,7 +10,7 @@ pair current. The replica's bases take the output's common mode from a
 moves both pairs alike. A follower with a current-sense pull-down drives the
 pin. Notes
 1 to 7 record the first detector, whose reading was a fall of det_out. Notes
-8 to 13 record the present one. Figures come from the schematic netlist in
+8 to 14 record the present one. Figures come from the schematic netlist in
 ngspice.
 
 1 Class-A follower could not pull 10 pF down
@@ -144,9 +144,22 @@ order, and it prints that drift for each code.
 
 With vmir filtered, det_out still dipped 10 to 25 mV from 3 to 5 ns after
 each code change at typical and took about 8 ns to recover, more at higher
-codes (testmode.sp as in commit 6b0f0c1 with the detector of that commit).
+codes (testmode.sp of commit 02211d7, with the detector before RMP, RMN and
+the CCQ capacitors were added).
 The output's DC level moves a few mV a code, and the coupling capacitors pass
 that step to the pair's bases but not to the replica's, so only the pair
 current moved. The replica's bases now see the same step through two
 coupling capacitors from the midpoint of RMP and RMN, which is AC ground for
 the differential signal and adds 10 kohm across the output.
+
+14 Test-mode bench lost the tone amplitude
+------------------------------------------
+
+The readings of notes 12 and 13 are far too small, because the bench let the
+integrator take 20 to 40 ps steps through the tone, about two to three points
+a period. A 2 ns run of the whole channel at code 0 and typical gave an
+output of 2.4 mV with gear and 5.2 mV with the trapezoid at a 40 ps limit,
+against 15.7 mV with gear at 1 ps and 15.5 mV with the trapezoid at 9 ps. The
+bench now integrates by trapezoid and keeps the step near 9 ps while the tone
+is on by a dummy RC driven from the tone gate. The first detector's readings
+came from the same kind of run and were low in the same way.
