@@ -77,7 +77,7 @@ quit
 
 save v(det_out) v(gate) v(iref)
 option method=trap
-tran 10p 299.5n 0 200p
+tran 10p 299.5n 0 100p
 wrdata det_out.txt v(det_out) v(iref)
 
 foreach code 0 1 2 3 4 5 6 7

@@ -157,9 +157,11 @@ the differential signal and adds 10 kohm across the output.
 
 The readings of notes 12 and 13 are far too small, because the bench let the
 integrator take 20 to 40 ps steps through the tone, about two to three points
-a period. A 2 ns run of the whole channel at code 0 and typical gave an
-output of 2.4 mV with gear and 5.2 mV with the trapezoid at a 40 ps limit,
-against 15.7 mV with gear at 1 ps and 15.5 mV with the trapezoid at 9 ps. The
+a period. det_tone.sp runs 2 ns of the tone through the whole channel at
+code 0 and gives the output amplitude for a 1 ps gear run, a 40 ps gear run
+and the bench's own setting (see section 15). The
 bench now integrates by trapezoid and keeps the step near 9 ps while the tone
 is on by a dummy RC driven from the tone gate. The first detector's readings
-came from the same kind of run and were low in the same way.
+came from the same kind of run and were low in the same way. With a 200 ps
+step limit outside the tone the trapezoid stopped at slow_hot with a time
+step too small at 35.6 ns, so the limit is 100 ps.
