@@ -28,8 +28,9 @@ Cl4   rf_outn 0 40f
 Rdet  det_out 0 1meg
 Cdet  det_out 0 10p
 
-* the step control of testmode.sp
-Bpace pace  0 v = sin(2*pi*14e9*time)
+* the step control of testmode.sp, switched on for the last run alone
+Vpace paceon 0 0
+Bpace pace  0 v = v(paceon)*sin(2*pi*14e9*time)
 Rpace pace  pace2 1
 Cpace pace2 0 1p
 
@@ -54,7 +55,8 @@ meas tran lo min vd from=1.5n to=2n
 let gear40_mv = 500*(hi-lo)
 
 option method=trap
-tran 1p 2n 0 200p
+alter vpace dc=1
+tran 1p 2n 0 100p
 let vd = v(rf_outp)-v(rf_outn)
 meas tran hi max vd from=1.5n to=2n
 meas tran lo min vd from=1.5n to=2n

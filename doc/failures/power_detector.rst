@@ -159,9 +159,96 @@ The readings of notes 12 and 13 are far too small, because the bench let the
 integrator take 20 to 40 ps steps through the tone, about two to three points
 a period. det_tone.sp runs 2 ns of the tone through the whole channel at
 code 0 and gives the output amplitude for a 1 ps gear run, a 40 ps gear run
-and the bench's own setting (see section 15). The
+and the bench's own setting: 15.68 mV, 2.39 mV and 15.47 mV (-0.11 dB) at
+typical. The
 bench now integrates by trapezoid and keeps the step near 9 ps while the tone
 is on by a dummy RC driven from the tone gate. The first detector's readings
 came from the same kind of run and were low in the same way. With a 200 ps
 step limit outside the tone the trapezoid stopped at slow_hot with a time
 step too small at 35.6 ns, so the limit is 100 ps.
+
+15 Present figures
+------------------
+
+The figures below come from the schematic on 2026-12-20, each by
+``signoff sim signoff/licwave.toml BENCH --corner CORNER``. The testmode
+figures at typical came from the same deck with a 200 ps step limit outside
+the tone, the others from the committed deck. The greatest VCE is over every
+HBT of the channel for the whole run.
+
+.. list-table:: testmode.sp, -35 dBm at 14 GHz
+   :header-rows: 1
+
+   * - Corner
+     - Least cut (%)
+     - Lowest code (mV)
+     - Top code (mV)
+     - Greatest VCE (V)
+     - CPU (s)
+   * - typical
+     - 38.9
+     - 5.87
+     - 274.6
+     - 1.408 (Q4)
+     - 716
+   * - slow_hot
+     - 39.1
+     - 3.02
+     - 142.1
+     - 1.401 (Q4)
+     - 734
+   * - fast_cold
+     - 39.4
+     - 6.66
+     - 375.3
+     - 1.432 (bias_mirror QC2)
+     - 767
+   * - slow_cold
+     - SLOWCOLD_CUT
+     - SLOWCOLD_LOW
+     - SLOWCOLD_TOP
+     - SLOWCOLD_VCE
+     - SLOWCOLD_CPU
+
+det_step.sp gives the overshoot and the time to come within 1 % of the top
+code's reading at typical levels, for the rising and the falling step, at
+each corner.
+
+.. list-table:: det_step.sp
+   :header-rows: 1
+
+   * - Corner
+     - Step (mV)
+     - Overshoot (%)
+     - Rise (ns)
+     - Fall (ns)
+     - det_out 10 ns after 0.3 % more iref (mV)
+   * - typical
+     - 227.5
+     - 0.21
+     - 4.8
+     - 7.1
+     - -0.13
+   * - slow_cold
+     - 166.4
+     - 0.67
+     - 4.6
+     - 6.7
+     - -0.12
+   * - slow_hot
+     - 231.1
+     - 0.18
+     - 6.9
+     - 9.3
+     - -0.09
+   * - fast_cold
+     - 147.1
+     - 1.21
+     - 3.3
+     - 4.5
+     - -0.19
+
+The tone is read 9 ns after it starts, so at slow_hot the top codes still
+move by up to 0.6 % of their reading over the last 2 ns, and the zero-input
+value read after the top code's tone is still falling, which lowers that
+reading by 1 to 2 %. Both errors make the cut smaller, not larger.
