@@ -174,7 +174,9 @@ The figures below come from the schematic on 2026-12-20, each by
 ``signoff sim signoff/licwave.toml BENCH --corner CORNER``. The testmode
 figures at typical came from the same deck with a 200 ps step limit outside
 the tone, the others from the committed deck. The greatest VCE is over every
-HBT of the channel for the whole run.
+HBT of the channel for the whole run. The slow_cold run was stopped at its
+20 minute limit, so the bench's limit is now 45 minutes and slow_cold has no
+test-mode figure yet.
 
 .. list-table:: testmode.sp, -35 dBm at 14 GHz
    :header-rows: 1
@@ -204,11 +206,11 @@ HBT of the channel for the whole run.
      - 1.432 (bias_mirror QC2)
      - 767
    * - slow_cold
-     - SLOWCOLD_CUT
-     - SLOWCOLD_LOW
-     - SLOWCOLD_TOP
-     - SLOWCOLD_VCE
-     - SLOWCOLD_CPU
+     - not measured
+     - not measured
+     - not measured
+     - not measured
+     - over 1200
 
 det_step.sp gives the overshoot and the time to come within 1 % of the top
 code's reading at typical levels, for the rising and the falling step, at
