@@ -12,29 +12,24 @@ Vdl   vdd_logic 0 {vdd_logic}
 Iref  0 iref      {iref}
 
 * ----------------------------------------------------------------------------
-* Register sequence, 50 ns windows
+* Register sequence, 32 ns windows
 * ----------------------------------------------------------------------------
-* The window is a whole number of sclk periods, so every window sees the same
-* clock phase. Each sends five sclk pulses, rising at 0.9, 2.9, 4.9, 6.9 and
-* 8.9 ns, which shift force, det_en and the code MSB first, and loads the
-* shadow at 10 ns. A code change kicks det_out through the output's common
-* mode for about 20 ns, so the zero-input value is read at 36 to 38.5 ns and
-* the tone from 46 to 47 ns. One window at code 7 comes first, since det_out
-* takes about 50 ns to settle after det_en rises.
+* sload rises at 14 + 32 j ns, j = 0 to 8. Load 0 sets force and det_en with
+* code 0 and lets the detector settle. Load j sets code j - 1. The five bits
+* of each load (force, det_en, code MSB first) are shifted by an sclk burst
+* rising 9.1 to 1.1 ns before its sload edge, while the tone is off.
 Vrst  rstd  0 pwl(0 0 2n 0 2.1n {vdd_logic})
 Vfree free  0 pulse(0 {vdd_logic} 0.9n 0.1n 0.1n 0.9n 2n)
-Vbrst burst 0 pulse(0 1 4n 0.1n 0.1n 9.8n 50n)
+Vbrst burst 0 pulse(0 1 3n 0.1n 0.1n 10.4n 32n)
 Bclk  clkd  0 v = v(free)*v(burst)
-Vld   loadd 0 pulse(0 {vdd_logic} 14n 0.1n 0.1n 1.9n 50n)
-* sdata: per window at 4 + 50 k ns, bit j from 2 j to 2 j + 2 ns
-Vdat  datad 0 pwl(0n 0 4n 0 4.1n {vdd_logic} 14n {vdd_logic} 14.1n 0 54n 0 54.1n {vdd_logic}
-+ 64n {vdd_logic} 64.1n 0 104n 0 104.1n {vdd_logic} 112n {vdd_logic} 112.1n 0 154n 0
-+ 154.1n {vdd_logic} 160n {vdd_logic} 160.1n 0 162n 0 162.1n {vdd_logic} 164n {vdd_logic}
-+ 164.1n 0 204n 0 204.1n {vdd_logic} 210n {vdd_logic} 210.1n 0 254n 0 254.1n {vdd_logic}
-+ 258n {vdd_logic} 258.1n 0 260n 0 260.1n {vdd_logic} 264n {vdd_logic} 264.1n 0 304n 0
-+ 304.1n {vdd_logic} 308n {vdd_logic} 308.1n 0 310n 0 310.1n {vdd_logic} 312n {vdd_logic}
-+ 312.1n 0 354n 0 354.1n {vdd_logic} 358n {vdd_logic} 358.1n 0 362n 0 362.1n {vdd_logic}
-+ 364n {vdd_logic} 364.1n 0 404n 0 404.1n {vdd_logic} 408n {vdd_logic} 408.1n 0)
+Vld   loadd 0 pulse(0 {vdd_logic} 14n 0.1n 0.1n 1.9n 32n)
+* sdata: bit i of load j from 2 i - 10 to 2 i - 8 ns about its sload edge
+Vdat  datad 0 pwl(0 0 4.0n 0 4.1n 1 8.0n 1 8.1n 0 36.0n 0 36.1n 1 40.0n 1 40.1n 0 68.0n 0 68.1n 1 72.0n 1
++ 72.1n 0 76.0n 0 76.1n 1 78.0n 1 78.1n 0 100.0n 0 100.1n 1 104.0n 1 104.1n 0 106.0n 0
++ 106.1n 1 108.0n 1 108.1n 0 132.0n 0 132.1n 1 136.0n 1 136.1n 0 138.0n 0 138.1n 1 142.0n
++ 1 142.1n 0 164.0n 0 164.1n 1 170.0n 1 170.1n 0 196.0n 0 196.1n 1 202.0n 1 202.1n 0
++ 204.0n 0 204.1n 1 206.0n 1 206.1n 0 228.0n 0 228.1n 1 236.0n 1 236.1n 0 260.0n 0 260.1n
++ 1 270.0n 1 270.1n 0)
 Rrst  rstd  rst_n 100
 Rclk  clkd  sclk  100
 Rld   loadd sload 100
@@ -44,9 +39,13 @@ Rc1   code_in1 0 100
 Rc2   code_in2 0 100
 
 * ----------------------------------------------------------------------------
-* Tone, on from 39 to 47 ns of each code window
+* Tone, on from 9 to 19 ns after each code's sload
 * ----------------------------------------------------------------------------
-Vgate gate 0 pulse(0 1 93n 0.1n 0.1n 7.9n 50n)
+* The zero-input value is read from 7.9 to 8.9 ns and again from 28 to
+* 29 ns, and the tone from 17.9 to 18.9 ns, so that a slow drift of the
+* zero-input value cancels in their mean. The same readings 2 ns earlier show
+* how far each one still moves.
+Vgate gate 0 pulse(0 1 54.95n 0.1n 0.1n 9.9n 32n)
 Bsp   sp 0 v = {emf/2}*sin(2*pi*14e9*time)*v(gate)
 Bsn   sn 0 v = {-emf/2}*sin(2*pi*14e9*time)*v(gate)
 Rp1   sp rf_inp 50
@@ -57,35 +56,79 @@ Cl4   rf_outn 0 40f
 Rdet  det_out 0 1meg
 Cdet  det_out 0 10p
 
+* Step control. At the 20 to 40 ps steps that the circuit's own error allows,
+* gear keeps a sixth of the 14 GHz output amplitude at code 0. The run
+* integrates by trapezoid, and this dummy RC, driven only while the tone is
+* on, holds the step near 9 ps there, within 0.1 dB of a 1 ps gear run.
+Bpace pace  0 v = v(gate)*sin(2*pi*14e9*time)
+Rpace pace  pace2 1
+Cpace pace2 0 1p
+
 Xdut rf_inp rf_inn rf_outp rf_outn iref det_out
 + code_in0 code_in1 code_in2 sclk sdata sload rst_n vdd vdd_logic 0 licwave
 
 .control
-save v(det_out)
-tran 10p 454n 0 40p
-wrdata det_out.txt v(det_out)
-foreach code 7 6 5 4 3 2 1 0
-  let start = 4e-9 + 50e-9*(8 - $code)
-  let z1 = start + 36e-9
-  let z2 = start + 38.5e-9
-  let t1 = start + 46e-9
-  let t2 = start + 47e-9
+* The deck reruns itself as pass.sp, written from the netlist that ran with
+* every HBT's collector and emitter saved, so that the run's greatest VCE
+* covers whatever the blocks hold today. The lines below the quit run there.
+shell PYTHONPATH=$ROOT python3 -m licwave.post hbt_scripts .
+source pass.sp
+quit
+
+save v(det_out) v(gate) v(iref)
+option method=trap
+tran 10p 299.5n 0 100p
+wrdata det_out.txt v(det_out) v(iref)
+
+foreach code 0 1 2 3 4 5 6 7
+  let load = 46e-9 + 32e-9*$code
+  let z1 = load + 5.9e-9
+  let z2 = load + 6.9e-9
+  let z3 = load + 7.9e-9
+  let z4 = load + 8.9e-9
+  let t1 = load + 15.9e-9
+  let t2 = load + 16.9e-9
+  let t3 = load + 17.9e-9
+  let t4 = load + 18.9e-9
+  let a1 = load + 26e-9
+  let a2 = load + 27e-9
+  let a3 = load + 28e-9
+  let a4 = load + 29e-9
   * a failed meas keeps its old value, so an absurd one is set first
-  let zread{$code} = 1e3
-  let tread{$code} = 1e3
-  meas tran zread{$code} avg v(det_out) from=$&z1 to=$&z2
-  meas tran tread{$code} avg v(det_out) from=$&t1 to=$&t2
+  let ze{$code} = 1e3
+  let zr{$code} = 1e3
+  let te{$code} = 1e3
+  let tr{$code} = 1e3
+  let ae{$code} = 1e3
+  let ar{$code} = 1e3
+  meas tran ze{$code} avg v(det_out) from=$&z1 to=$&z2
+  meas tran zr{$code} avg v(det_out) from=$&z3 to=$&z4
+  meas tran te{$code} avg v(det_out) from=$&t1 to=$&t2
+  meas tran tr{$code} avg v(det_out) from=$&t3 to=$&t4
+  meas tran ae{$code} avg v(det_out) from=$&a1 to=$&a2
+  meas tran ar{$code} avg v(det_out) from=$&a3 to=$&a4
 end
-* the readings go to a plot of their own, so that wrdata gives no time scale
+let rf_on = 1e3
+meas tran rf_on integ v(gate) from=0 to=299.5n
+
+* the readings go to a plot of their own, where wrdata pairs each with zero
 setplot new
 let zero = vector(8)
 let tone = vector(8)
+let after = vector(8)
+let zero_early = vector(8)
+let tone_early = vector(8)
+let after_early = vector(8)
 foreach code 0 1 2 3 4 5 6 7
-  let zero[$code] = tran1.zread{$code}
-  let tone[$code] = tran1.tread{$code}
+  let zero[$code] = tran1.zr{$code}
+  let tone[$code] = tran1.tr{$code}
+  let after[$code] = tran1.ar{$code}
+  let zero_early[$code] = tran1.ze{$code}
+  let tone_early[$code] = tran1.te{$code}
+  let after_early[$code] = tran1.ae{$code}
 end
-wrdata readings.txt zero tone
-let rf_time_ns = 8*8
+wrdata readings.txt zero tone after zero_early tone_early after_early
+let rf_time_ns = 1e9*tran1.rf_on
 print rf_time_ns
 .endc
 .end

@@ -107,23 +107,61 @@ def compression_point(pin_dbm, pout_dbm, drop_db=1.0):
     return pout[index - 1] + share * (pout[index] - pout[index - 1])
 
 
-def detector_figures(zero_volts, tone_volts):
+def detector_figures(zero_volts, tone_volts, rising=False):
     """Detector cut for each code step down and the lowest code's reading.
 
-    Both arguments are det_out by code, 0 upward; a reading is the fall
-    from the zero-input value.
+    Both arguments are det_out by code, 0 upward. A reading is the move from
+    the zero-input value, a fall unless rising is set.
     """
     zero = np.asarray(zero_volts, dtype=float)
     tone = np.asarray(tone_volts, dtype=float)
-    if zero.shape != tone.shape or zero.size < 2:
+    if zero.shape != tone.shape or zero.ndim != 1 or zero.size < 2:
         raise ValueError("zero-input and tone readings must pair up, two codes or more")
-    reading = zero - tone
+    if not (np.all(np.isfinite(zero)) and np.all(np.isfinite(tone))):
+        raise ValueError("a detector reading is nan or inf")
+    reading = tone - zero if rising else zero - tone
     if reading[-1] <= 0:
         raise ValueError("no reading at the top code")
     upper = reading[1:]
     # a step from a code that reads nothing has cut nothing
     cuts = np.where(upper > 0, 100 * (1 - reading[:-1] / np.where(upper > 0, upper, 1)), 0.0)
     return {"det_cut_min_pct": cuts.min(), "det_low_mv": 1e3 * reading[0]}
+
+
+def settling_figures(windows):
+    """How far each reading moved over the last part of its window, in uV.
+
+    windows maps a window's name to (reading, reading a fixed time earlier),
+    each by code. Keys are NAME_move_uv_codeK.
+    """
+    moves = {}
+    size = None
+    for name, (now, before) in windows.items():
+        now = np.asarray(now, dtype=float)
+        before = np.asarray(before, dtype=float)
+        if now.ndim != 1 or now.shape != before.shape or now.size == 0:
+            raise ValueError(f"{name}: readings and earlier readings must pair up by code")
+        if size is not None and now.size != size:
+            raise ValueError(f"{name}: {now.size} codes where {size} were read")
+        size = now.size
+        if not (np.all(np.isfinite(now)) and np.all(np.isfinite(before))):
+            raise ValueError(f"{name}: a settling value is nan or inf")
+        for code in range(now.size):
+            moves[f"{name}_move_uv_code{code}"] = 1e6 * (now[code] - before[code])
+    if not moves:
+        raise ValueError("no window to judge")
+    return moves
+
+
+def greatest_vce(maxima, names):
+    """Greatest collector-emitter voltage and the device that reaches it."""
+    values = np.asarray(maxima, dtype=float)
+    if values.ndim != 1 or values.size == 0 or values.size != len(names):
+        raise ValueError(f"{values.size} VCE maxima for {len(names)} HBTs")
+    if not np.all(np.isfinite(values)):
+        raise ValueError("a VCE maximum is nan or inf")
+    worst = int(np.argmax(values))
+    return values[worst], names[worst]
 
 
 # ----------------------------------------------------------------------------

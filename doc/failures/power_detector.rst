@@ -1,12 +1,17 @@
 power_detector design failures
 ==============================
 
-The notes below record what failed while the squaring detector was brought up.
-Every figure comes from the schematic netlist in ngspice, run through
-``signoff sim`` with scratch benches: a transient with the 14 GHz tone gated
-over eight levels (15 ns on, 15 ns off, det_out into 1 Mohm and 10 pF), an
-operating point with det_en high and low, and an AC run for the input
-capacitance.
+The detector is a squaring pair (Q1, Q2, Nx = 2, emitters on a shared 110 ohm
+resistor) against a matched replica pair (Q5, Q6) that carries no signal. The
+pair current is mirrored into the load RL, and the replica current and a
+bleed are drawn from it, so det_out rises by RL times the squared part of the
+pair current. The replica's bases take the output's common mode from a
+10 kohm divider across the output, so a common-mode step at a code change
+moves both pairs alike. A follower with a current-sense pull-down drives the
+pin. Notes
+1 to 7 record the first detector, whose reading was a fall of det_out. Notes
+8 to 14 record the present one. Figures come from the schematic netlist in
+ngspice.
 
 1 Class-A follower could not pull 10 pF down
 --------------------------------------------
@@ -78,3 +83,174 @@ With a 15 ns delay the overlap at slow_hot pulled the load node to 0.59 V and
 det_out to 0.13 V, and det_out needed more than 40 ns to recover. The delay was
 shortened to a 7.5 ns time constant. A det_en change still needs about 50 ns
 before det_out is back within a few mV.
+
+8 Falling reading left no room for the follower
+-----------------------------------------------
+
+With the reading as a fall of det_out, the follower's collector sat at a
+fixed clamp, so its collector-emitter voltage grew by the whole reading. At
+fast_cold, code 7 and -35 dBm the reading was 0.71 V and the follower settled
+at 1.51 V and peaked at 1.70 V. The reading now rises. The follower's
+collector sits about 0.45 V under vdd, so its collector-emitter voltage is
+the rest drop in RL plus about 0.3 V, less the reading, and it falls as the
+reading grows. The top reading is held near 0.5 V at fast_cold by the shared
+emitter resistors and by a pair current that rises about fourfold from -40 C
+to 85 C, which also keeps the lowest code above 2 mV at slow_hot.
+
+9 Bias nodes settled over tens of ns
+------------------------------------
+
+The first detector kept 54 fF and 600 fF decoupling on its base lines behind
+40 kohm dividers, so a code change moved det_out for about 25 ns. The base
+resistors are now 5 kohm (0.3 ns with the coupling capacitors), the dividers
+carry no capacitor, and the replica pair has its own divider, so pair base
+current leaves the replica current alone.
+
+10 Rest drop too large, sink in triode
+--------------------------------------
+
+A rest drop of more than 1.2 V in RL at slow_hot left det_out under 0.2 V,
+so the hv NMOS sink left saturation and det_out was slow to follow a code's
+reading. The load is now 17 kohm with a rest drop of 0.8 to 1.0 V.
+
+11 Class-A follower too slow for the pin
+----------------------------------------
+
+A plain follower with a 300 uA sink and a 100 ohm series resistor settled the
+10 pF pin with a time constant near 3 ns at slow_hot, set by VT/I, RL/beta
+and the series resistor together. In det_step.sp at slow_hot it took 13.5 ns
+to come within 1 % of a 191 mV rising step and 16.5 ns for the falling one.
+The series resistor is now about 25 ohm, and the follower current is sensed
+in R4, whose drop turns on MS and the pull-down M7 when det_out is above its
+target, so the output resistance is divided by the loop gain.
+
+12 Zero-input value followed vmir
+---------------------------------
+
+In the whole channel at typical the zero-input value still fell 1 to 4.5 mV
+over the 2 ns before it was read, and more at higher codes, so the readings
+of codes 0 to 5 came out 0.3 to 12 mV with cuts from 30 % to 85 %
+(testmode.sp as in commit cf7e0aa, 36 ns windows). The bleed and the other
+sinks took vmir directly, and the rest drop follows the bleed, so det_out
+moves by the rest drop over VT plus the bleed's emitter drop, about 7 mV for
+1 mV of vmir. Every sink of the detector now takes vmf,
+vmir through 10 kohm and 8.4 pF (84 ns). det_step.sp steps iref by 0.3 % and
+prints how far det_out has moved 10 ns later (iref_shift_mv). The bench reads the zero-input value before and
+after the tone and takes their mean, so what drift is left cancels to first
+order, and it prints that drift for each code.
+
+13 Code changes kicked det_out through the output common mode
+-------------------------------------------------------------
+
+With vmir filtered, det_out still dipped 10 to 25 mV from 3 to 5 ns after
+each code change at typical and took about 8 ns to recover, more at higher
+codes (testmode.sp of commit 02211d7, with the detector before RMP, RMN and
+the CCQ capacitors were added).
+The output's DC level moves a few mV a code, and the coupling capacitors pass
+that step to the pair's bases but not to the replica's, so only the pair
+current moved. The replica's bases now see the same step through two
+coupling capacitors from the midpoint of RMP and RMN, which is AC ground for
+the differential signal and adds 10 kohm across the output.
+
+14 Test-mode bench lost the tone amplitude
+------------------------------------------
+
+The readings of notes 12 and 13 are far too small, because the bench let the
+integrator take 20 to 40 ps steps through the tone, about two to three points
+a period. det_tone.sp runs 2 ns of the tone through the whole channel at
+code 0 and gives the output amplitude for a 1 ps gear run, a 40 ps gear run
+and the bench's own setting: 15.68 mV, 2.39 mV and 15.47 mV (-0.11 dB) at
+typical. The
+bench now integrates by trapezoid and keeps the step near 9 ps while the tone
+is on by a dummy RC driven from the tone gate. The first detector's readings
+came from the same kind of run and were low in the same way. With a 200 ps
+step limit outside the tone the trapezoid stopped at slow_hot with a time
+step too small at 35.6 ns, so the limit is 100 ps.
+
+15 Present figures
+------------------
+
+The figures below come from the schematic on 2026-12-20, each by
+``signoff sim signoff/licwave.toml BENCH --corner CORNER``. The testmode
+figures at typical came from the same deck with a 200 ps step limit outside
+the tone, the others from the committed deck. The greatest VCE is over every
+HBT of the channel for the whole run. The slow_cold run was stopped at its
+20 minute limit, so the bench's limit is now 45 minutes and slow_cold has no
+test-mode figure yet.
+
+.. list-table:: testmode.sp, -35 dBm at 14 GHz
+   :header-rows: 1
+
+   * - Corner
+     - Least cut (%)
+     - Lowest code (mV)
+     - Top code (mV)
+     - Greatest VCE (V)
+     - CPU (s)
+   * - typical
+     - 38.9
+     - 5.87
+     - 274.6
+     - 1.408 (Q4)
+     - 716
+   * - slow_hot
+     - 39.1
+     - 3.02
+     - 142.1
+     - 1.401 (Q4)
+     - 734
+   * - fast_cold
+     - 39.4
+     - 6.66
+     - 375.3
+     - 1.432 (bias_mirror QC2)
+     - 767
+   * - slow_cold
+     - not measured
+     - not measured
+     - not measured
+     - not measured
+     - over 1200
+
+det_step.sp gives the overshoot and the time to come within 1 % of the top
+code's reading at typical levels, for the rising and the falling step, at
+each corner.
+
+.. list-table:: det_step.sp
+   :header-rows: 1
+
+   * - Corner
+     - Step (mV)
+     - Overshoot (%)
+     - Rise (ns)
+     - Fall (ns)
+     - det_out 10 ns after 0.3 % more iref (mV)
+   * - typical
+     - 227.5
+     - 0.21
+     - 4.8
+     - 7.1
+     - -0.13
+   * - slow_cold
+     - 166.4
+     - 0.67
+     - 4.6
+     - 6.7
+     - -0.12
+   * - slow_hot
+     - 231.1
+     - 0.18
+     - 6.9
+     - 9.3
+     - -0.09
+   * - fast_cold
+     - 147.1
+     - 1.21
+     - 3.3
+     - 4.5
+     - -0.19
+
+The tone is read 9 ns after it starts, so at slow_hot the top codes still
+move by up to 0.6 % of their reading over the last 2 ns, and the zero-input
+value read after the top code's tone is still falling, which lowers that
+reading by 1 to 2 %. Both errors make the cut smaller, not larger.
