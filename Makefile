@@ -18,7 +18,7 @@ BENCHES := sparam codes p1db testmode channel dc power
 CORNERS := typical,slow_cold,slow_hot,fast_cold
 PIP_PACKAGES := numpy scipy scikit-rf matplotlib pytest
 
-.PHONY: all install netlist logic layout core typical corners mc testmode test check clean
+.PHONY: all install netlist logic layout core typical corners mc testmode crossed test check clean
 
 all: netlist logic layout
 
@@ -91,6 +91,13 @@ mc: all
 
 testmode: all
 	signoff sim $(CONFIG) testmode --corner typical
+
+# each block's shortest bench at the crossings that no locked corner reaches
+CROSSINGS := fast_low_hot,fast_high_hot,slow_high_cold,slow_passives,fast_passives
+
+crossed: all
+	signoff sim benches/crossed_corners.toml dc stage_gain codes det_step \
+	  --corner $(CROSSINGS) --samples 0 --out build/crossed
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

@@ -26,10 +26,11 @@ The first reading gave the cases in the table below.
      - OP1dB budgeted from saturation. An undegenerated pair compresses 1 dB
        at 0.64 of its tail, so 6 mA into 28 ohm a side gives -12.4 dBm.
      - high
-     - Planned: gain-stage load of at least 250 ohm real a side at 14 GHz.
-       As integrated the load is lower, and op1db is -9.05 dBm at typical
-       and -10.45 dBm at slow_hot in the sign-off run (schematic), a listed
-       miss. The tail goes to 7 mA next.
+     - Gain-stage load re-centred with the load bench's true figure (42.1
+       ohm a side with the 100 ohm load at 14 GHz) and the tail raised to
+       7 mA. op1db on the schematic is -8.11 dBm at slow_hot and -5.89 dBm
+       at fast_cold (p1db bench, 2026-12-20). The extracted figures are in
+       the README's results.
      - p1db bench, op1db row, four corners
    * - R2
      - One instance a share: the kit's 10 % area draw per instance puts 23 to
@@ -61,10 +62,10 @@ The first reading gave the cases in the table below.
    * - R6
      - det_out into 10 pF and eight codes at 14 GHz overrun the run limit.
      - high
-     - Follower with a current-sensing pull-down on det_out; testmode gates
-       its tone off while shifting, 8 ns of tone a code (64 ns in all), and
-       the channel bench 15 ns. The 8 ns window proved too short for the
-       low-code readings, which stay listed as misses.
+     - Follower with a current-sensing pull-down on det_out. testmode gates
+       its tone on for 10 ns a code in 32 ns windows, 80 ns of tone in all,
+       and the channel bench 15 ns. A corner still takes 12 to 13 CPU
+       minutes on the schematic, over the plan's aim.
      - testmode and channel print rf_time_ns
    * - R7
      - Gain-stage gain budgeted from IC/VT; with re, rb and the emitter-node
@@ -101,9 +102,10 @@ The first reading gave the cases in the table below.
    * - R12
      - The layout fault had no configuration that runs DRC and LVS.
      - medium
-     - Open. The drawn core will get a configuration of kind analog with
-       DRC, LVS and extraction, and the layout fault will live there.
-     - not built yet, listed in signoff/pending
+     - The drawn core has ``signoff/licwave_core.toml`` of kind analog with
+       DRC, LVS, extraction and the core_gain row, and the undrawn-unit fault
+       lives there.
+     - faults check of that configuration
 
 2 Second reading
 ================
@@ -131,10 +133,12 @@ The second reading gave four more cases, listed below.
      - The detector follower's VCE rises by the whole reading, which the
        operating-point check never sees.
      - high
-     - The follower has a current-sensing pull-down and a clamp on its
-       collector, so its VCE stays at or under 1.24 V with the top code's
-       reading applied at every corner (detector transient, schematic).
-     - testmode bench; the detector's own transient for the VCE
+     - The rebuilt detector's reading rises on det_out and its follower's
+       collector sits about 0.45 V under vdd, so the follower's VCE falls as
+       the reading grows. testmode prints the greatest VCE of every HBT over
+       its run (1.408 V typical, 1.401 V slow_hot, 1.432 V fast_cold,
+       schematic, 2026-12-20).
+     - testmode_vce row of the project's configuration
    * - S3
      - The input pair's highest VCE is at 2.75 V and 85 C, which no corner
        runs.
@@ -149,3 +153,163 @@ The second reading gave four more cases, listed below.
        rests at 0.84 V at slow_cold and the top reading of 279 mV still fits
        (detector transient, schematic).
      - testmode bench at slow_cold
+
+3 Review of the first whole channel
+===================================
+
+The first whole channel was read again as a design review: every leaf
+netlist, the benches, the measurement code and its tests, the det_out waveform
+of the typical testmode run, the kit's KLayout deck for the layout rules, and
+one clean-clone CI run. It gave the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 32 15
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - L1
+     - Sizes the kit's layout rules refuse: rppd of 0.35 um and 0.19 um
+       against a 0.50 um minimum length (Rppd.e), cap_cmim of 13,340 um2
+       against 5,625 um2 (MIM.g), npn13G2 with Nx = 12.
+     - high
+     - Supply rppd of the input stage 12.4 by 0.5 um, damping rppd of the
+       gain stage 4 by 0.65 um, gain_switch reservoirs as three 66.7 um
+       squares (m = 3), the gain-stage tail as two Nx = 7 halves, each with
+       its own emitter resistor. The input capacitors are two 25.45 um halves
+       because Magic's generator stops at 30 um.
+     - DRC of the drawn core; sparam at the four corners
+   * - L2
+     - Detector follower over 1.5 V in test mode at fast_cold, code 7,
+       -35 dBm, which the dc bench cannot see.
+     - high
+     - Detector rebuilt with a rising reading and the follower's collector
+       under vdd (see S2). testmode prints the greatest VCE of every HBT over
+       its run. The sense loop's step response is shown by det_step:
+       overshoot 1.21 % at fast_cold and under 0.7 % elsewhere (schematic,
+       2026-12-20).
+     - testmode_vce and detector_overshoot rows
+   * - L3
+     - Testmode readings taken before det_out settles after each code
+       change.
+     - high
+     - A replica pair sees the output's common-mode step through the same
+       coupling, the mirror line is filtered, and the zero-input value is
+       read before and after the tone and averaged. Each window prints how
+       far its reading moved over its last 2 ns. The old bench also stepped
+       20 to 40 ps through the 14 GHz tone and under-read it (2.39 mV against
+       15.68 mV at 1 ps in det_tone); the tone is now integrated at about
+       9 ps steps.
+     - detector_step and detector_lowest rows; det_tone bench
+   * - L4
+     - The load bench read half the differential impedance.
+     - medium
+     - The bench drives 1 A in at one collector and out at the other. With
+       the true figure the old gain-stage load gave 37.3 ohm a side with the
+       100 ohm load against the 42 ohm that compression needs; it now gives
+       42.1 ohm.
+     - tests/test_load.py on known loads; op1db row
+   * - L5
+     - cap_cmim bottom plates and the core-to-coil routes missing from the
+       estimated loads.
+     - medium
+     - Bottom plates and 100 um coil routes were added to the estimates and
+       the match re-centred (feedback rppd 384 to 295 ohm). With the core
+       drawn, the leaves' estimates gave way to the extraction; the coil
+       routes stay as estimates outside the core.
+     - sparam at the four corners, schematic and extracted
+   * - L6
+     - Measurement tests that could not catch the errors they are named
+       for.
+     - medium
+     - Typed-in answers: a scikit-rf attenuator pair written as the sparam
+       files gives -6.02 dB, mu = 1.3105 for the complex two-port of the
+       review, 1.2655 nV/rtHz against 100 ohm gives 3.01 dB. Worst picks in
+       both orders, the exact set of files each deck writes, inf and nan
+       refused, a missing ngspice fails, rf_time_ns integrated from the gate.
+     - pytest
+   * - L7
+     - Design-failure notes quoting benches that are not in the repository.
+     - low
+     - The notes were rewritten without figures from decks that were not
+       kept, and the decks that they quote (stage_gain, det_step, det_tone,
+       core) are committed.
+     - the notes name decks in benches/
+   * - L8
+     - CI over its 30-minute aim, slow-corner operating points in gmin
+       stepping, an operating point for every sparam drive.
+     - medium
+     - sparam takes its four ports from one sp analysis a code, nine
+       operating points a corner in place of 33. Slow-corner operating points
+       still start with NaN in the HBT self-heating and fall back to gmin
+       stepping: options and nodesets on the main nodes did not help, and
+       nodesets of every node from an earlier run did, but they are a cache
+       of earlier results that names nodes the extracted core does not have,
+       so they were not kept. Open.
+     - CI wall time in the closing note
+   * - L9
+     - make mc passed two parameters to one --at.
+     - medium
+     - One --at a parameter.
+     - make mc
+   * - L10
+     - xschem sheets drawn with labels only.
+     - low
+     - Open. The signal paths of lna_stage and vga_stage are still joined by
+       labels.
+     - not done
+
+4 Review of the plan for the corners, the core, the model and the flow
+======================================================================
+
+The plan for the work after the first channel was read against the
+specification, the lock and the project as landed. It gave the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 32 15
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - P1
+     - With the core drawn, faults that patch only the schematic move no
+       simulated figure.
+     - high
+     - The crossed-feedback fault patches the layout script and the
+       schematic alike, so LVS still matches; on a patched copy sparam gives
+       S11 of +6.9 dB at typical (extracted). The interstage-capacitor fault
+       comes with the model.
+     - faults check of ``signoff/licwave.toml``
+   * - P2
+     - A new locked file fails the lock check until its copy is in place.
+     - high
+     - The copy of the lock was the first change of this work.
+     - lock check of both configurations
+   * - P3
+     - The extracted core is one flat subcircuit, and the longest benches on
+       it were not priced in CI time.
+     - medium
+     - One extracted run of the longest benches was timed before the
+       layout key went in; the CI run's times are in the closing note.
+     - CI wall time in the closing note
+   * - P4
+     - The shadow register clocked by sload left untimed, and no derate.
+     - medium
+     - Not built yet: the register's flow comes with the model and the
+       datasheet, and its rows are listed in signoff/pending.
+     - logic_setup and logic_hold rows, pending
+   * - P5
+     - The core cannot reach top code without gain_switch, and the gain
+       stage holds 91 units a side.
+     - medium
+     - The core bench drives the core through the real gain_switch, a
+       schematic cell of the core's configuration. The array holds 91 units a
+       side (7 fixed, 42 load-side, 42 dump-side) in 13 rows of 14 with a
+       dummy at each row end, and LVS matches it.
+     - core_gain row; LVS of the core

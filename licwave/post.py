@@ -3,6 +3,7 @@
 # ============================================================================
 
 import argparse
+import re
 import os
 import sys
 from pathlib import Path
@@ -197,8 +198,26 @@ def channel(folder):
     return {"gain_top_db": gains[TOP_CODE], "gain_range_db": gains[TOP_CODE] - gains[0]}
 
 
-TAILS = ("xrf.xcore.xlna.xq5", "xrf.xcore.xvga.xqt")
-INPUTS = ("xrf.xcore.xlna.xq1", "xrf.xcore.xlna.xq2", "xrf.xcore.xvga.xqip", "xrf.xcore.xvga.xqin")
+# Tails and input pairs are found by their place on each stage's tail node,
+# because the extracted core names only some of its devices. A tail has its
+# collector there and an input device its emitter.
+TAIL_NODE = re.compile(r"xrf\.xcore\.x(lna|vga)[._]etail")
+STAGE_DEVICES = {"lna": (1, 2), "vga": (2, 2)}
+
+
+def tails_and_inputs(hbts):
+    tails, inputs = [], []
+    for path, collector, _, emitter in hbts:
+        if TAIL_NODE.fullmatch(collector):
+            tails.append((TAIL_NODE.fullmatch(collector).group(1), path))
+        if TAIL_NODE.fullmatch(emitter):
+            inputs.append((TAIL_NODE.fullmatch(emitter).group(1), path))
+    for stage, (tail_count, input_count) in STAGE_DEVICES.items():
+        found = (sum(s == stage for s, _ in tails), sum(s == stage for s, _ in inputs))
+        if found != (tail_count, input_count):
+            raise BenchDataError(f"{stage}: {found[0]} tail and {found[1]} input devices on its tail node, "
+                                 f"{tail_count} and {input_count} due")
+    return [path for _, path in tails], [path for _, path in inputs]
 
 
 def dc(folder):
@@ -210,7 +229,8 @@ def dc(folder):
     require_files(folder, "*.raw", names.values())
     hbts = hbt_terminals([folder / "run.sp", folder / "cells.spice"])
     points = [(code, read_ascii_raw(folder / name)) for (_, _, code), name in names.items()]
-    return figures.operating_figures(points, hbts, TAILS, INPUTS)
+    tails, inputs = tails_and_inputs(hbts)
+    return figures.operating_figures(points, hbts, tails, inputs)
 
 
 BENCHES = {"dc": dc, "sparam": sparam, "codes": codes, "p1db": p1db, "testmode": testmode, "channel": channel,

@@ -412,3 +412,27 @@ def test_sparam_deck_on_an_attenuator_pair(tmp_path, capsys):
     # a passive network at 290 K with a noiseless load: the noise figure is the 6.02 dB loss
     assert values["nf_max_db"] == pytest.approx(6.02, abs=0.02)
     assert values["nf_14g_db"] == pytest.approx(6.02, abs=0.02)
+
+
+def test_tails_and_inputs_found_by_their_tail_nodes():
+    schematic = [("xrf.xcore.xlna.xq5", "xrf.xcore.xlna.etail", "vtail1", "xrf.xcore.xlna.edeg"),
+                 ("xrf.xcore.xlna.xq1", "xrf.xcore.xlna.c1p", "bp", "xrf.xcore.xlna.etail"),
+                 ("xrf.xcore.xlna.xq2", "xrf.xcore.xlna.c1n", "bn", "xrf.xcore.xlna.etail"),
+                 ("xrf.xcore.xvga.xqt", "xrf.xcore.xvga.etail", "vtail2", "xrf.xcore.xvga.edeg"),
+                 ("xrf.xcore.xvga.xqtb", "xrf.xcore.xvga.etail", "vtail2", "xrf.xcore.xvga.edegb"),
+                 ("xrf.xcore.xvga.xqip", "xrf.xcore.xvga.ep", "g2p", "xrf.xcore.xvga.etail"),
+                 ("xrf.xcore.xvga.xqin", "xrf.xcore.xvga.en", "g2n", "xrf.xcore.xvga.etail"),
+                 ("xrf.xcore.xvga.xqf", "xrf.rf_outp", "xrf.vcas2", "xrf.xcore.xvga.ep")]
+    extracted = [(path.replace("xcore.xlna.", "xcore.xlna_").replace("xcore.xvga.", "xcore.xvga_"),
+                  *(node.replace("xcore.xlna.", "xcore.xlna_").replace("xcore.xvga.", "xcore.xvga_")
+                    for node in nodes)) for path, *nodes in schematic]
+    for hbts in (schematic, extracted, list(reversed(extracted))):
+        tails, inputs = post.tails_and_inputs(hbts)
+        assert sorted(p.rsplit(".", 1)[-1].split("_")[-1] for p in tails) == ["xq5", "xqt", "xqtb"]
+        assert sorted(p.rsplit(".", 1)[-1].split("_")[-1] for p in inputs) == ["xq1", "xq2", "xqin", "xqip"]
+
+
+def test_a_stage_without_its_tail_fails():
+    hbts = [("xrf.xcore.xlna.xq1", "c1p", "bp", "xrf.xcore.xlna.etail")]
+    with pytest.raises(post.BenchDataError):
+        post.tails_and_inputs(hbts)

@@ -77,15 +77,28 @@ bench run on the same day, with the output open but for its 40 fF. With the
 
 ## 2 Use
 
-`make typical` netlists the schematics, synthesises the register and runs the
-S-parameter, noise and code benches at the typical corner. `make check` is the
-test command: it installs the Python packages, builds everything from source,
-runs the unit tests and `signoff run signoff/licwave.toml`, and prints the
-pending list. `.ci/run` calls it.
+`make typical` netlists the schematics, synthesises the register, draws the
+core and runs the S-parameter, noise and code benches at the typical corner,
+printing the gain of each code at 14 GHz. `make check` is the test command:
+it installs the Python packages, builds everything from source, runs the unit
+tests and `signoff run` on `signoff/licwave.toml` and
+`signoff/licwave_core.toml`, and prints the pending list. `.ci/run` calls it.
 
-Other targets are `make corners` (every bench at the four corners),
-`make mc VDD=2.25 TEMP=-40` (the 30 fixed-seed mismatch samples of the code
-bench) and `make testmode` (the test-access bench at typical).
+The other targets are listed below.
+
+| Target | Work |
+|---|---|
+| `make corners` | every whole-channel bench at the four corners |
+| `make mc VDD=2.25 TEMP=-40` | the 30 fixed-seed mismatch samples of the code bench |
+| `make testmode` | the test-access bench at typical |
+| `make layout` | the core's GDS from `layout/licwave_core.tcl` |
+| `make core` | the core drawn, its DRC, LVS, extraction and core bench at every corner, the extracted sparam bench at typical, and the layout picture |
+| `make crossed` | each block's shortest bench at the crossed corners of `benches/crossed_corners.toml` |
+
+One bench is rerun at one corner with
+`signoff sim signoff/licwave.toml BENCH --corner typical`. Once the core has a
+layout, every whole-channel bench simulates the extracted core; `--schematic`
+runs the schematic instead.
 
 ## 3 Tools
 
@@ -96,6 +109,8 @@ The project needs the following tools on PATH.
 | signoff | sign-off of every row against the locked limits; only a last line of SIGNOFF PASS is signed off |
 | ngspice 45 | every bench |
 | xschem | netlists of the leaf schematics |
+| Magic 8.3 | the core's layout from its Tcl script |
+| KLayout with its Python module | the kit's npn13G2 PCells, EXTBlock on the rppd, the layout picture |
 | Yosys with read_slang | synthesis of the register to sg13g2 cells |
 | Icarus Verilog | the register's self-checking bench |
 | Python 3 with numpy, scipy, scikit-rf, matplotlib, pytest | measurement code and tests |
@@ -104,26 +119,28 @@ The kit is read from `$PDK_ROOT/ihp-sg13g2`.
 
 ## 4 Layout of the repository
 
+The folders are listed below.
+
 | Folder | Content |
 |---|---|
 | xschem/ | leaf schematics and symbols: lna_stage, vga_stage, bias_mirror, gain_switch, power_detector |
-| spice/ | licwave_core, licwave (with licwave_rf and the coils) and the coil model |
+| spice/ | licwave_core, licwave (with licwave_rf, the coils and their route estimates) and the coil model |
+| layout/ | the core's Magic script, the npn13G2 PCell script, the EXTBlock step and the picture script |
 | rtl/, tb/, logic/ | the test-access register, its bench and its synthesis to a cell netlist |
-| benches/ | plain ngspice decks, one a bench |
+| benches/ | plain ngspice decks, one a bench, and the crossed-corner configuration |
 | licwave/ | measurement code that the benches call after each run |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review, design failure notes and plots |
+| signoff/ | both sign-off configurations, the locked limits and the pending list |
+| doc/ | design review, design failure notes, the crossed-corner table and plots |
 
 ## 5 Pending
 
 Every row that is missed and every part not built yet is listed in
 `signoff/pending`, with its best figure and its reason, and `make check`
-prints it. The misses are the gain ripple and the compression point at
-slow_hot and the detector rows. The Python model, the OpenROAD flow of the
-register, the drawn and extracted core and the planted faults that go with
-them are not built yet, so `make model`, `make core` and `make datasheet` do
-not exist yet either.
+prints it. The Python model, the OpenROAD flow of the register and
+`make model` and `make datasheet` are not built yet.
 
-Two planted faults are in place: a stage-one feedback crossed to the opposite
-base (it must fail input_match) and a thermometer decoder off by one (it must
-fail logic_bench).
+Three planted faults are in place: a stage-one feedback crossed to the
+opposite output in the schematic and the layout alike (it must fail
+input_match), a thermometer decoder off by one (it must fail logic_bench) and
+a unit device of the gain-stage array left undrawn (it must fail lvs of the
+core).
