@@ -26,7 +26,13 @@ all: netlist logic layout
 # Schematic netlists
 # ----------------------------------------------------------------------------
 
-netlist: $(NETLISTS)
+# the drawn leaves without their estimated wire loads, for LVS and extraction
+LVS_NETLISTS := $(patsubst %,build/xschem/%.lvs.spice,lna_stage vga_stage bias_mirror)
+
+netlist: $(NETLISTS) $(LVS_NETLISTS)
+
+build/xschem/%.lvs.spice: build/xschem/%.spice
+	grep -v '^C' $< > $@
 
 # xschem runs started together can exit with no netlist unless undo stays in memory
 build/xschem/%.spice: xschem/%.sch xschem/%.sym

@@ -1,6 +1,6 @@
 licwave channel bench
 * ============================================================================
-* channel.sp   whole channel from power-up, top code then lowest code
+* channel.sp   whole channel, top code then lowest code from the pins
 * ============================================================================
 .include $ROOT/spice/licwave.spice
 
@@ -11,9 +11,11 @@ licwave channel bench
 * the top code is read at 29.4 to 30 ns. The code pins fall at 30 ns and the
 * lowest code is read at 37.4 to 38 ns. The tone is gated off in between.
 
-Vdd   vdd       0 pwl(0 0 1n {vdd})
-Vdl   vdd_logic 0 pwl(0 0 1n {vdd_logic})
-Iref  0 iref      pwl(0 0 1n {iref})
+* The run starts from the operating point with the supplies on, because the
+* detector's mirror filter holds iref low for about 100 ns after power-up.
+Vdd   vdd       0 {vdd}
+Vdl   vdd_logic 0 {vdd_logic}
+Iref  0 iref      {iref}
 
 * code 7 until 30 ns, then code 0; reset released at 2 ns
 Vcode code 0 pwl(0 0 1n {vdd_logic} 30n {vdd_logic} 30.1n 0)

@@ -111,6 +111,36 @@ T {cascode base AC ground} 1370 440 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/cap_cmim.sym} 1600 400 0 0 {name=CDT model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 370 0 0 {name=l63 sig_type=std_logic lab=vtail1}
 C {lab_pin.sym} 1600 430 0 0 {name=l64 sig_type=std_logic lab=vss}
+C {parax_cap.sym} 0 600 0 0 {name=CWOP gnd=vss value=8f m=1}
+C {lab_pin.sym} 0 590 0 0 {name=l65 sig_type=std_logic lab=outp}
+T {estimated wire loads} 70 640 0 0 0.2 0.2 {layer=8}
+C {parax_cap.sym} 100 600 0 0 {name=CWON gnd=vss value=8f m=1}
+C {lab_pin.sym} 100 590 0 0 {name=l66 sig_type=std_logic lab=outn}
+C {parax_cap.sym} 0 700 0 0 {name=CWBP gnd=vss value=4f m=1}
+C {lab_pin.sym} 0 690 0 0 {name=l67 sig_type=std_logic lab=bp}
+C {parax_cap.sym} 100 700 0 0 {name=CWBN gnd=vss value=4f m=1}
+C {lab_pin.sym} 100 690 0 0 {name=l68 sig_type=std_logic lab=bn}
+C {parax_cap.sym} 0 800 0 0 {name=CWCP gnd=vss value=3f m=1}
+C {lab_pin.sym} 0 790 0 0 {name=l69 sig_type=std_logic lab=c1p}
+C {parax_cap.sym} 100 800 0 0 {name=CWCN gnd=vss value=3f m=1}
+C {lab_pin.sym} 100 790 0 0 {name=l70 sig_type=std_logic lab=c1n}
+T {cap_cmim bottom plates, Metal5 to substrate} 70 940 0 0 0.2 0.2 {layer=8}
+C {parax_cap.sym} 0 900 0 0 {name=CPIP gnd=vss value=14f m=1}
+C {lab_pin.sym} 0 890 0 0 {name=l71 sig_type=std_logic lab=inp}
+C {parax_cap.sym} 100 900 0 0 {name=CPIN gnd=vss value=14f m=1}
+C {lab_pin.sym} 100 890 0 0 {name=l72 sig_type=std_logic lab=inn}
+C {parax_cap.sym} 0 1000 0 0 {name=CPFP gnd=vss value=4f m=1}
+C {lab_pin.sym} 0 990 0 0 {name=l73 sig_type=std_logic lab=bp}
+C {parax_cap.sym} 100 1000 0 0 {name=CPFN gnd=vss value=4f m=1}
+C {lab_pin.sym} 100 990 0 0 {name=l74 sig_type=std_logic lab=bn}
+C {parax_cap.sym} 0 1100 0 0 {name=CP1P gnd=vss value=4.1f m=1}
+C {lab_pin.sym} 0 1090 0 0 {name=l75 sig_type=std_logic lab=tap3p}
+C {parax_cap.sym} 100 1100 0 0 {name=CP1N gnd=vss value=4.1f m=1}
+C {lab_pin.sym} 100 1090 0 0 {name=l76 sig_type=std_logic lab=tap3n}
+C {parax_cap.sym} 0 1200 0 0 {name=CP2P gnd=vss value=2.1f m=1}
+C {lab_pin.sym} 0 1190 0 0 {name=l77 sig_type=std_logic lab=tap2p}
+C {parax_cap.sym} 100 1200 0 0 {name=CP2N gnd=vss value=2.1f m=1}
+C {lab_pin.sym} 100 1190 0 0 {name=l78 sig_type=std_logic lab=tap2n}
 C {ipin.sym} -400 -400 0 0 {name=p71 lab=inp}
 C {ipin.sym} -400 -380 0 0 {name=p72 lab=inn}
 C {opin.sym} -400 -360 0 0 {name=p73 lab=outp}

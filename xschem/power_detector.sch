@@ -142,6 +142,15 @@ C {sg13g2_pr/rppd.sym} 900 1200 0 0 {name=RG w=5e-07 l=0.00015 model=rppd body=v
 C {lab_pin.sym} 900 1170 0 0 {name=l85 sig_type=std_logic lab=gr}
 C {lab_pin.sym} 900 1230 0 0 {name=l86 sig_type=std_logic lab=gg}
 T {drops 0.6 V, QG under 1.5 V} 970 1240 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/rppd.sym} 600 1200 0 0 {name=RGD w=5e-07 l=1.93e-05 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 1170 0 0 {name=l301 sig_type=std_logic lab=gr}
+C {lab_pin.sym} 600 1230 0 0 {name=l302 sig_type=std_logic lab=gd}
+T {disabled: 10 kohm lowers gr, pair under 1.5 V} 670 1240 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 1400 0 0 {name=MGD w=4e-06 l=5e-07 ng=1 m="1 as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06" model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 1370 0 1 {name=l303 sig_type=std_logic lab=gd}
+C {lab_pin.sym} 580 1400 0 0 {name=l304 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 620 1430 0 1 {name=l305 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 620 1400 0 1 {name=l306 sig_type=std_logic lab=vss}
 C {sg13g2_pr/npn13G2.sym} 900 1400 0 0 {name=QG model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 920 1370 0 1 {name=l87 sig_type=std_logic lab=gg}
 C {lab_pin.sym} 880 1400 0 0 {name=l88 sig_type=std_logic lab=vmf}
@@ -320,7 +329,7 @@ T {estimated wire loads} 2700 60 0 0 0.2 0.2 {layer=8}
 C {ipin.sym} -400 -400 0 0 {name=p1 lab=inp}
 C {ipin.sym} -400 -380 0 0 {name=p2 lab=inn}
 C {ipin.sym} -400 -360 0 0 {name=p3 lab=det_en}
-C {ipin.sym} -400 -340 0 0 {name=p4 lab=vmf}
+C {ipin.sym} -400 -340 0 0 {name=p4 lab=vmir}
 C {ipin.sym} -400 -320 0 0 {name=p5 lab=vdd_logic}
 C {opin.sym} -400 -300 0 0 {name=p6 lab=det_out}
 C {iopin.sym} -400 -280 0 0 {name=p7 lab=vdd}

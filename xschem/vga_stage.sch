@@ -305,6 +305,30 @@ C {lab_pin.sym} 2700 1230 0 0 {name=l190 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 2700 1400 0 0 {name=CSD6 model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2700 1370 0 0 {name=l191 sig_type=std_logic lab=sd6}
 C {lab_pin.sym} 2700 1430 0 0 {name=l192 sig_type=std_logic lab=vss}
+C {parax_cap.sym} 0 1800 0 0 {name=CWOP gnd=vss value=10f m=1}
+C {lab_pin.sym} 0 1790 0 0 {name=l193 sig_type=std_logic lab=outp}
+T {estimated wire loads} 70 1840 0 0 0.2 0.2 {layer=8}
+C {parax_cap.sym} 100 1800 0 0 {name=CWON gnd=vss value=10f m=1}
+C {lab_pin.sym} 100 1790 0 0 {name=l194 sig_type=std_logic lab=outn}
+C {parax_cap.sym} 0 1900 0 0 {name=CWEP gnd=vss value=8f m=1}
+C {lab_pin.sym} 0 1890 0 0 {name=l195 sig_type=std_logic lab=ep}
+C {parax_cap.sym} 100 1900 0 0 {name=CWEN gnd=vss value=8f m=1}
+C {lab_pin.sym} 100 1890 0 0 {name=l196 sig_type=std_logic lab=en}
+C {parax_cap.sym} 0 2000 0 0 {name=CWBP gnd=vss value=4f m=1}
+C {lab_pin.sym} 0 1990 0 0 {name=l197 sig_type=std_logic lab=inp}
+C {parax_cap.sym} 100 2000 0 0 {name=CWBN gnd=vss value=4f m=1}
+C {lab_pin.sym} 100 1990 0 0 {name=l198 sig_type=std_logic lab=inn}
+C {parax_cap.sym} 0 2100 0 0 {name=CWT gnd=vss value=3f m=1}
+C {lab_pin.sym} 0 2090 0 0 {name=l199 sig_type=std_logic lab=etail}
+T {cap_cmim bottom plates, Metal5 to substrate} 370 1840 0 0 0.2 0.2 {layer=8}
+C {parax_cap.sym} 300 1800 0 0 {name=CP1P gnd=vss value=2.9f m=1}
+C {lab_pin.sym} 300 1790 0 0 {name=l200 sig_type=std_logic lab=tap3p}
+C {parax_cap.sym} 400 1800 0 0 {name=CP1N gnd=vss value=2.9f m=1}
+C {lab_pin.sym} 400 1790 0 0 {name=l201 sig_type=std_logic lab=tap3n}
+C {parax_cap.sym} 300 1900 0 0 {name=CP2P gnd=vss value=1.6f m=1}
+C {lab_pin.sym} 300 1890 0 0 {name=l202 sig_type=std_logic lab=tap2p}
+C {parax_cap.sym} 400 1900 0 0 {name=CP2N gnd=vss value=1.6f m=1}
+C {lab_pin.sym} 400 1890 0 0 {name=l203 sig_type=std_logic lab=tap2n}
 C {ipin.sym} -400 -400 0 0 {name=p200 lab=inp}
 C {ipin.sym} -400 -380 0 0 {name=p201 lab=inn}
 C {ipin.sym} -400 -360 0 0 {name=p202 lab=vb2}

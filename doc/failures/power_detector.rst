@@ -254,3 +254,26 @@ The tone is read 9 ns after it starts, so at slow_hot the top codes still
 move by up to 0.6 % of their reading over the last 2 ns, and the zero-input
 value read after the top code's tone is still falling, which lowers that
 reading by 1 to 2 %. Both errors make the cut smaller, not larger.
+
+16 Mirror filter starved the reference after power-up
+-----------------------------------------------------
+
+The filter on the detector's mirror line (10 kohm into 8.4 pF) hangs on the
+iref node. After a 1 ns supply ramp the empty capacitor draws up to 78 uA of
+the 100 uA reference through the 10 kohm, so every bias of the channel lags.
+In the channel bench at typical, schematic, 2026-12-20, the input-stage base
+bias vb1 stood at 0.77 V instead of about 1.3 V at 25 ns, and the top-code
+gain read -0.88 dB. The channel bench now starts from the operating point
+with the supplies on. The bias still needs about 100 ns to settle after
+power-up, which is open: the filter needs a reference of its own that does
+not draw on iref.
+
+17 Disabled pair at 2.75 V and 85 C
+-----------------------------------
+
+With det_en low the squaring pair carries no current, so its emitters rest at
+vss while its collectors sit one VBE under the cascode base, which is one VSG
+of a PMOS diode under vdd. The dc bench's hot pass (2.75 V, 85 C, ff) reads
+1.515 V collector to emitter on both pair devices with det_en low at every
+code (extracted core, 2026-12-20), over the 1.5 V limit. The disabled cascode
+base has to come down by some 50 mV, which is open.
