@@ -19,7 +19,7 @@ unequal steering segments built from equal Nx = 1 unit devices.
               coils (off core)           coils (off core)
                   |  |                       |  |
 rf_inp ---+--[ lna_stage ]--cmim--[ vga_stage ]--+-- rf_outp   100 ohm diff
-rf_inn ---+     ^    5.0 mA         6.0 mA  ^  ^  +-- rf_outn   + 40 fF a side
+rf_inn ---+     ^    5.0 mA         7.0 mA  ^  ^  +-- rf_outn   + 40 fF a side
                 |                           |  |        |
 iref ----[ bias_mirror ]--------------------+  |   [ power_detector ]-- det_out
                                                |        ^ det_en
@@ -30,50 +30,52 @@ sload rst_n ---+        |  det_en ------------------------+
 
 ## 1 Results
 
-All figures below come from the schematic: the `signoff run` of commit 726206b
-on a clean clone on 2026-12-19, every analog block as transistors, at the four
-corners of the locked limits (typical 2.5 V 27 C, slow_cold 2.25 V -40 C,
-slow_hot 2.25 V 85 C, fast_cold 2.75 V -40 C). The code rows are 30
-fixed-seed mismatch samples at 2.25 V and -40 C. No layout is drawn yet, so
-no figure is from an extracted layout. The power figure comes from
-`signoff sim signoff/licwave.toml power --corner typical` after its bench was
-mended, because that run gave no value.
+The figures below are from the schematic, every analog block as transistors,
+at the four corners of the locked limits (typical 2.5 V 27 C, slow_cold
+2.25 V -40 C, slow_hot 2.25 V 85 C, fast_cold 2.75 V -40 C). The stage rows
+come from `signoff sim signoff/licwave.toml BENCH --corner X` runs of
+2026-12-20 on the stages as they are now, before the rebuilt detector was
+joined to them; the detector rows come from testmode runs of the same day on
+the rebuilt detector. The code rows are 30 fixed-seed mismatch samples at
+2.25 V and -40 C. The CI run of each landing gives every row again in
+`build/signoff/licwave/spec/table.md`. The margin column is the design target
+before drawing, at the worst corner.
 
-| Row | Limit | Worst | Where | Best | Status |
-|---|---|---|---|---|---|
-| Gain, top code, 8 to 20 GHz | at least 14 dB | 17.76 dB | slow_hot | 25.59 dB | met |
-| Gain ripple, top code | at most 3 dB | 3.31 dB | slow_hot | 1.48 dB | missed, pending |
-| Noise figure from .noise, 8 to 20 GHz | at most 5.5 dB | 4.40 dB | slow_hot | 2.38 dB | met |
-| Input return loss, every code | at most -8 dB | -8.33 dB | slow_hot | -13.68 dB | met |
-| Noise figure at 14 GHz (stretch) | at most 4.5 dB | 4.29 dB | slow_hot | 2.35 dB | met |
-| Phase spread over the codes at 14 GHz (stretch) | at most 5 deg | 0.86 deg | slow_hot | 0.53 deg | met |
-| Rollett k, differential, 1 to 60 GHz | at least 1 | 58.8 | fast_cold | 157.8 | met |
-| mu, differential | at least 1 | 1.033 | fast_cold | 1.043 | met |
-| Rollett k, common mode | at least 1 | 1277 | fast_cold | 1423 | met |
-| mu, common mode | at least 1 | 1.039 | fast_cold | 1.045 | met |
-| Smallest gain step at 14 GHz | at least 1.5 dB | 1.96 dB | sample 16 | 2.36 dB | met |
-| Largest gain step at 14 GHz | at most 3 dB | 2.64 dB | sample 5 | 2.47 dB | met |
-| Gain range at 14 GHz | at least 15 dB | 16.55 dB | sample 28 | 17.41 dB | met |
-| Output 1 dB compression at 14 GHz | at least -10 dBm | -10.45 dBm | slow_hot | -8.04 dBm | missed, pending |
-| Detector cut for one code step | at least 25 % | 0 % | slow_hot | 44.1 % | missed, pending |
-| Detector reading at the lowest code | at least 2 mV | -1.02 mV | slow_hot | 4.11 mV | missed, pending |
-| Power at 2.5 V | at most 60 mW | 35.1 mW | typical | | met |
-| Greatest HBT collector-emitter voltage | at most 1.5 V | 1.487 V | fast_cold | 1.435 V | met |
-| Whole channel from power-up, top code | at least 14 dB | 19.32 dB | slow_hot | 26.12 dB | met |
-| Whole channel, top to lowest code | at least 15 dB | 16.81 dB | typical | | met |
-| Register bench mismatches | 0 | 0 | | | met |
-| Register outputs unknown after reset | 0 | 0 | | | met |
-| Model against schematic | at most 0.5 dB | | | | not built, pending |
-| Register flow: route, setup, hold | 0, at least 0, at least 0 | | | | not built, pending |
+| Row | Limit | Typical | Worst | Where | Target | Status |
+|---|---|---|---|---|---|---|
+| Gain, top code, 8 to 20 GHz | at least 14 dB | 20.93 dB | 18.08 dB | slow_hot | | met |
+| Gain ripple, top code | at most 3 dB | 1.88 dB | 2.09 dB | fast_cold | 2.5 dB | met |
+| Noise figure from .noise | at most 5.5 dB | 3.79 dB | 4.87 dB | slow_hot | | met |
+| Input return loss, every code | at most -8 dB | -15.21 dB | -10.86 dB | slow_hot | -9 dB | met |
+| Noise figure at 14 GHz (stretch) | at most 4.5 dB | | 4.82 dB | slow_hot | | missed, stretch |
+| Rollett k and mu, differential | at least 1 | 56.0, 1.032 | 40.3, 1.028 | fast_cold | | met |
+| Rollett k and mu, common mode | at least 1 | 688, 1.036 | 660, 1.034 | slow_cold, fast_cold | | met |
+| Smallest and largest gain step | 1.5 to 3 dB | | 2.057, 2.646 dB | samples | | met |
+| Gain range at 14 GHz | at least 15 dB | | 16.59 dB | samples | | met |
+| Output 1 dB compression | at least -10 dBm | -6.81 dBm | -8.11 dBm | slow_hot | -9.5 dBm | met |
+| Detector cut for one code step | at least 25 % | 38.9 % | 38.9 % | typical | | met at three corners, slow_cold in CI |
+| Detector reading at the lowest code | at least 2 mV | 5.87 mV | 3.02 mV | slow_hot | | met at three corners, slow_cold in CI |
+| Greatest HBT VCE, every code | at most 1.5 V | 1.416 V | 1.4495 V | fast_cold | 1.45 V | met on the stages |
+| Greatest HBT VCE in test mode | at most 1.5 V | 1.408 V | 1.432 V | fast_cold | | met at three corners |
+| Power at 2.5 V | at most 60 mW | 37.0 mW | | | | met |
 
-The curves below are from the schematic at the typical corner. The first is
-from the sparam bench of the same sign-off run, and the second from the load
-bench run on the same day, with the output open but for its 40 fF. With the
-100 ohm load in place the gain stage's peak near 10 GHz is damped.
+The drawn core signs off in `signoff/licwave_core.toml`: DRC and LVS clean,
+106,480 um2, and its core_gain row (the extracted core with its coils, the
+schematic gain_switch and the 100 ohm load) at least 15.55 dB at slow_hot
+against 14 dB, from the `signoff run` of 2026-12-20. The whole channel on the
+extracted core is not signed off yet: in its run of 2026-12-20 the slow_hot
+operating point of sparam did not converge and testmode at slow_cold ran past
+its limit. That run gave, extracted, at typical: gain 19.64 dB, ripple
+2.35 dB, noise figure 3.87 dB, S11 -15.79 dB, mu_dd 1.009 and OP1dB
+-8.13 dBm.
+
+The curves below are from the schematic of 2026-12-19 and show the first
+channel, not the present one. The layout picture is the drawn core of
+2026-12-20.
 
 ![Gain at each code, input match and noise figure](doc/plots/gain_typical.png)
 
-![Differential collector impedance of both stages](doc/plots/load_typical.png)
+![Drawn core](doc/plots/core_layout.png)
 
 ## 2 Use
 
