@@ -18,11 +18,11 @@ T {845 ohm, every unit sink copies it} 70 240 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/npn13G2.sym} 300 0 0 0 {name=QS[1:0] model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 320 -30 0 1 {name=l7 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 280 0 0 0 {name=l8 sig_type=std_logic lab=iref}
-C {lab_pin.sym} 320 30 0 1 {name=l9 sig_type=std_logic lab=es[1:0]}
+C {lab_pin.sym} 320 30 0 1 {name=l9 sig_type=std_logic lab=es_1,es_0}
 C {lab_pin.sym} 320 0 0 1 {name=l10 sig_type=std_logic lab=vss}
 T {two unit sinks, 200 uA} 370 40 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/rppd.sym} 300 200 0 0 {name=RS[1:0] w=1e-6 l=3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 300 170 0 0 {name=l11 sig_type=std_logic lab=es[1:0]}
+C {lab_pin.sym} 300 170 0 0 {name=l11 sig_type=std_logic lab=es_1,es_0}
 C {lab_pin.sym} 300 230 0 0 {name=l12 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} 300 -200 0 0 {name=RSP w=1e-6 l=5.88e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 -230 0 0 {name=l13 sig_type=std_logic lab=pg}
@@ -106,11 +106,11 @@ T {6.5 kohm, sink stays under 1.5 V} 2170 40 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/npn13G2.sym} 2100 200 0 0 {name=QC1[1:0] model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 2120 170 0 1 {name=l63 sig_type=std_logic lab=sc1}
 C {lab_pin.sym} 2080 200 0 0 {name=l64 sig_type=std_logic lab=iref}
-C {lab_pin.sym} 2120 230 0 1 {name=l65 sig_type=std_logic lab=ec1[1:0]}
+C {lab_pin.sym} 2120 230 0 1 {name=l65 sig_type=std_logic lab=ec1_1,ec1_0}
 C {lab_pin.sym} 2120 200 0 1 {name=l66 sig_type=std_logic lab=vss}
 T {200 uA} 2170 240 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/rppd.sym} 2100 400 0 0 {name=RC1E[1:0] w=1e-6 l=3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2100 370 0 0 {name=l67 sig_type=std_logic lab=ec1[1:0]}
+C {lab_pin.sym} 2100 370 0 0 {name=l67 sig_type=std_logic lab=ec1_1,ec1_0}
 C {lab_pin.sym} 2100 430 0 0 {name=l68 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} 2400 -200 0 0 {name=RC2 w=4e-6 l=2.81e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2400 -230 0 0 {name=l69 sig_type=std_logic lab=vdd}
@@ -123,11 +123,11 @@ T {1.2 kohm, sinks stay under 1.5 V} 2470 40 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/npn13G2.sym} 2400 200 0 0 {name=QC2[9:0] model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 2420 170 0 1 {name=l73 sig_type=std_logic lab=sc2}
 C {lab_pin.sym} 2380 200 0 0 {name=l74 sig_type=std_logic lab=iref}
-C {lab_pin.sym} 2420 230 0 1 {name=l75 sig_type=std_logic lab=ec2[9:0]}
+C {lab_pin.sym} 2420 230 0 1 {name=l75 sig_type=std_logic lab=ec2_9,ec2_8,ec2_7,ec2_6,ec2_5,ec2_4,ec2_3,ec2_2,ec2_1,ec2_0}
 C {lab_pin.sym} 2420 200 0 1 {name=l76 sig_type=std_logic lab=vss}
 T {1 mA} 2470 240 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/rppd.sym} 2400 400 0 0 {name=RC2E[9:0] w=1e-6 l=3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2400 370 0 0 {name=l77 sig_type=std_logic lab=ec2[9:0]}
+C {lab_pin.sym} 2400 370 0 0 {name=l77 sig_type=std_logic lab=ec2_9,ec2_8,ec2_7,ec2_6,ec2_5,ec2_4,ec2_3,ec2_2,ec2_1,ec2_0}
 C {lab_pin.sym} 2400 430 0 0 {name=l78 sig_type=std_logic lab=vss}
 C {iopin.sym} -400 -400 0 0 {name=p79 lab=iref}
 C {opin.sym} -400 -380 0 0 {name=p80 lab=vb1}
