@@ -149,9 +149,10 @@ The second reading gave four more cases, listed below.
    * - S4
      - det_out has no room for the top two readings at 2.25 V and -40 C.
      - high
-     - A copy of the pair current is taken out of the load, so det_out
-       rests at 0.84 V at slow_cold and the top reading of 279 mV still fits
-       (detector transient, schematic).
+     - The rebuilt detector's reading rises from its rest level and its
+       follower's collector sits under vdd, so the top reading has the
+       follower's own room (375 mV at fast_cold, testmode, schematic,
+       2026-12-20). slow_cold is read by the testmode run of CI.
      - testmode bench at slow_cold
 
 3 Review of the first whole channel
