@@ -36,7 +36,8 @@ at the four corners of the locked limits (typical 2.5 V 27 C, slow_cold
 come from `signoff sim signoff/licwave.toml BENCH --corner X` runs of
 2026-12-20 on the stages as they are now, before the rebuilt detector was
 joined to them; the detector rows come from testmode runs of the same day on
-the rebuilt detector. The code rows are 30 fixed-seed mismatch samples at
+the rebuilt detector, and the test-mode VCE from the run at typical after the
+disabled detector's cascode base was pulled down. The code rows are 30 fixed-seed mismatch samples at
 2.25 V and -40 C. The CI run of each landing gives every row again in
 `build/signoff/licwave/spec/table.md`. The margin column is the design target
 before drawing, at the worst corner.
@@ -56,7 +57,7 @@ before drawing, at the worst corner.
 | Detector cut for one code step | at least 25 % | 38.9 % | 38.9 % | typical | | met at three corners, slow_cold in CI |
 | Detector reading at the lowest code | at least 2 mV | 5.87 mV | 3.02 mV | slow_hot | | met at three corners, slow_cold in CI |
 | Greatest HBT VCE, every code | at most 1.5 V | 1.416 V | 1.4495 V | fast_cold | 1.45 V | met on the stages |
-| Greatest HBT VCE in test mode | at most 1.5 V | 1.408 V | 1.432 V | fast_cold | | met at three corners |
+| Greatest HBT VCE in test mode | at most 1.5 V | 1.506 V | 1.506 V | typical | | missed, pending |
 | Power at 2.5 V | at most 60 mW | 37.0 mW | | | | met |
 
 The drawn core signs off in `signoff/licwave_core.toml`: DRC and LVS clean,
