@@ -208,10 +208,10 @@ STAGE_DEVICES = {"lna": (1, 2), "vga": (2, 2)}
 def tails_and_inputs(hbts):
     tails, inputs = [], []
     for path, collector, _, emitter in hbts:
-        if TAIL_NODE.fullmatch(collector):
-            tails.append((TAIL_NODE.fullmatch(collector).group(1), path))
-        if TAIL_NODE.fullmatch(emitter):
-            inputs.append((TAIL_NODE.fullmatch(emitter).group(1), path))
+        if match := TAIL_NODE.fullmatch(collector):
+            tails.append((match.group(1), path))
+        if match := TAIL_NODE.fullmatch(emitter):
+            inputs.append((match.group(1), path))
     for stage, (tail_count, input_count) in STAGE_DEVICES.items():
         found = (sum(s == stage for s, _ in tails), sum(s == stage for s, _ in inputs))
         if found != (tail_count, input_count):
