@@ -62,10 +62,11 @@ layout: build/layout/licwave_core.gds
 
 NPN_CELLS := $(patsubst %,build/layout/npn13G2_nx%.gds,1 5 7 10)
 
-# one KLayout process a PCell
+# one KLayout process a PCell, each with its own TMPDIR: the kit's PCell
+# library writes its preprocessed modules under fixed names there
 build/layout/npn13G2_nx%.gds: layout/npn_cell.py
-	@mkdir -p build/layout
-	KLAYOUT_PATH=$(KLAYOUT) NX=$* OUT=$@ klayout -zz -r layout/npn_cell.py > build/layout/npn13G2_nx$*.log 2>&1
+	@mkdir -p build/layout/tmp_nx$*
+	TMPDIR=$(CURDIR)/build/layout/tmp_nx$* KLAYOUT_PATH=$(KLAYOUT) NX=$* OUT=$@ klayout -zz -r layout/npn_cell.py > build/layout/npn13G2_nx$*.log 2>&1
 	@test -s $@ || { echo "no $@, see build/layout/npn13G2_nx$*.log"; exit 1; }
 
 # Magic reaches its prompt after a Tcl error, so the closing line is required
