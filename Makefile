@@ -27,11 +27,16 @@ all: netlist logic layout
 # ----------------------------------------------------------------------------
 
 # the drawn leaves without their estimated wire loads, for LVS and extraction
-LVS_NETLISTS := $(patsubst %,build/xschem/%.lvs.spice,lna_stage vga_stage bias_mirror)
+LVS_NETLISTS := $(patsubst %,build/xschem/%.lvs.spice,lna_stage vga_stage bias_mirror) \
+                build/spice/licwave_core.lvs.spice
 
 netlist: $(NETLISTS) $(LVS_NETLISTS)
 
 build/xschem/%.lvs.spice: build/xschem/%.spice
+	grep -v '^C' $< > $@
+
+build/spice/licwave_core.lvs.spice: spice/licwave_core.spice
+	@mkdir -p build/spice
 	grep -v '^C' $< > $@
 
 # xschem runs started together can exit with no netlist unless undo stays in memory

@@ -56,11 +56,6 @@ Xcore rf_inp rf_inn iref
 Xcoil l1_outp l1_outn l1_tap1p l1_tap1n l1_tap2p l1_tap2n l1_tap3p l1_tap3n
 + rf_outp rf_outn l2_tap1p l2_tap1n l2_tap2p l2_tap2n l2_tap3p l2_tap3n licwave_coils
 
-* estimated interstage bottom plates, 26.2 um of Metal5 to substrate; the
-* drawn core carries its own, so the core bench leaves these out
-CPCP l1_outp vss 7.8f
-CPCN l1_outn vss 7.8f
-
 * ----------------------------------------------------------------------------
 * Gain switch and detector
 * ----------------------------------------------------------------------------

@@ -19,6 +19,11 @@ Xlna rf_inp rf_inn vb1 vcas1 vtail1 l1_outp l1_outn
 XCCP g2p l1_outp cap_cmim w=25e-6 l=25e-6 m=1
 XCCN g2n l1_outn cap_cmim w=25e-6 l=25e-6 m=1
 
+* estimated interstage bottom plates, 26.2 um of Metal5 to substrate; the
+* extracted core carries its own, and LVS reads this file without them
+CPCP l1_outp vss 7.8f
+CPCN l1_outn vss 7.8f
+
 * gain stage
 Xvga g2p g2n vb2 vcas2 vtail2
 + sl0 sl1 sl2 sl3 sl4 sl5 sl6 sd0 sd1 sd2 sd3 sd4 sd5 sd6
