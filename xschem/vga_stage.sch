@@ -20,9 +20,9 @@ T {90 fF DC block} 2880 -410 0 0 0.2 0.2 {layer=8}
 T {60 ohm damps L1 near 20 GHz, 0.65 um long} 2880 -530 0 0 0.2 0.2 {layer=8}
 T {240 fF, L1 resonance Q 0.3} 2880 -650 0 0 0.2 0.2 {layer=8}
 T {supply end 2.5 ohm, 9 mV} 2880 -770 0 0 0.2 0.2 {layer=8}
-T {input bias AC ground, 600 fF} 1290 630 0 0 0.2 0.2 {layer=8}
-T {cascode base AC ground} 1290 810 0 0 0.2 0.2 {layer=8}
-T {tail base AC ground} 1290 990 0 0 0.2 0.2 {layer=8}
+T {input bias AC ground, 600 fF} 1245 668 0 0 0.2 0.2 {layer=8}
+T {cascode base AC ground} 1245 848 0 0 0.2 0.2 {layer=8}
+T {tail base AC ground} 1245 1028 0 0 0.2 0.2 {layer=8}
 T {segment base AC ground, 300 ohm switch} 1560 870 0 0 0.2 0.2 {layer=8}
 T {segment 0, 2 units} 1460 -150 0 0 0.2 0.2 {layer=8}
 T {segment 1, 3 units} 1760 -150 0 0 0.2 0.2 {layer=8}
@@ -294,9 +294,9 @@ C {sg13g2_pr/cap_cmim.sym} 3300 -400 2 1 {name=C2N model=cap_cmim w=7.75e-6 l=7.
 C {sg13g2_pr/rppd.sym} 3300 -520 2 1 {name=R1N w=4e-6 l=0.65e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} 3300 -640 2 1 {name=C1N model=cap_cmim w=12.6e-6 l=12.6e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 3300 -760 0 0 {name=RSN w=80e-6 l=0.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cmim.sym} 1190 620 0 0 {name=CDB model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1190 800 0 0 {name=CDC model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1190 980 0 0 {name=CDT model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1230 620 0 0 {name=CDB model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1230 800 0 0 {name=CDC model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1230 980 0 0 {name=CDT model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 1560 620 0 0 {name=CSL0 model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 1560 800 0 0 {name=CSD0 model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 1860 620 0 0 {name=CSL1 model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
@@ -418,12 +418,12 @@ C {lab_wire.sym} 2700 -340 0 0 {name=l64 sig_type=std_logic lab=m2p}
 C {lab_pin.sym} 3300 -790 1 0 {name=l65 sig_type=std_logic lab=vdd}
 C {lab_wire.sym} 3300 -580 0 0 {name=l66 sig_type=std_logic lab=m1n}
 C {lab_wire.sym} 3300 -340 0 0 {name=l67 sig_type=std_logic lab=m2n}
-C {lab_pin.sym} 1190 590 0 0 {name=l68 sig_type=std_logic lab=vb2}
-C {lab_pin.sym} 1190 650 3 0 {name=l69 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1190 770 0 0 {name=l70 sig_type=std_logic lab=vcas2}
-C {lab_pin.sym} 1190 830 3 0 {name=l71 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1190 950 0 0 {name=l72 sig_type=std_logic lab=vtail2}
-C {lab_pin.sym} 1190 1010 3 0 {name=l73 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1230 590 0 0 {name=l68 sig_type=std_logic lab=vb2}
+C {lab_pin.sym} 1230 650 3 0 {name=l69 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1230 770 0 0 {name=l70 sig_type=std_logic lab=vcas2}
+C {lab_pin.sym} 1230 830 3 0 {name=l71 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1230 950 0 0 {name=l72 sig_type=std_logic lab=vtail2}
+C {lab_pin.sym} 1230 1010 3 0 {name=l73 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1560 590 0 0 {name=l74 sig_type=std_logic lab=sl0}
 C {lab_pin.sym} 1560 650 3 0 {name=l75 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1560 770 0 0 {name=l76 sig_type=std_logic lab=sd0}
