@@ -18,7 +18,7 @@ BENCHES := sparam codes p1db testmode channel dc power
 CORNERS := typical,slow_cold,slow_hot,fast_cold
 PIP_PACKAGES := numpy scipy scikit-rf matplotlib pytest
 
-.PHONY: all install netlist logic layout core typical corners mc testmode crossed test check clean
+.PHONY: all install netlist logic layout core sheets typical corners mc testmode crossed test check clean
 
 all: netlist logic layout
 
@@ -81,6 +81,24 @@ core: all
 	signoff run signoff/licwave_core.toml
 	signoff sim $(CONFIG) sparam --corner typical
 	$(PYTHON) layout/render.py build/layout/licwave_core.gds doc/plots/core_layout.png
+
+# ----------------------------------------------------------------------------
+# Sheet pictures for the datasheet
+# ----------------------------------------------------------------------------
+
+# doc/plots/lna_stage_sheet.png and vga_stage_sheet.png are generated here
+SHEETS := $(patsubst %,doc/plots/%_sheet.png,lna_stage vga_stage)
+
+sheets: $(SHEETS)
+
+# xschem prints PNG only through an X server, so xvfb-run lends it one, and
+# PDK is set because the kit's xschemrc stops at a dialog for any other kit
+doc/plots/%_sheet.png: xschem/%.sch xschem/%.sym xschem/print_sheet.tcl
+	@mkdir -p build/sheets $(HOME)/.xschem
+	cd xschem && PDK=ihp-sg13g2 xvfb-run -a xschem --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; set dark_colorscheme 0; set sheet_png $(CURDIR)/build/sheets/$*.png' \
+	  --script $(CURDIR)/xschem/print_sheet.tcl $*.sch < /dev/null > $(CURDIR)/build/sheets/$*.log 2>&1
+	magick build/sheets/$*.png -trim +repage -bordercolor white -border 20 -colors 16 -strip PNG8:$@
 
 # ----------------------------------------------------------------------------
 # Benches while designing
