@@ -259,9 +259,14 @@ one clean-clone CI run. It gave the cases below.
    * - L10
      - xschem sheets drawn with labels only.
      - low
-     - Open. The signal paths of lna_stage and vga_stage are still joined by
-       labels.
-     - not done
+     - Both sheets redrawn with the signal path in wires: inputs on the
+       left, pairs with their cascodes above and tails below, load columns
+       at the top, outputs on the right, and the gain stage's units in
+       segment columns on drawn collector and emitter buses. Supplies, bias
+       and segment lines stay as labels. The netlists written from the new
+       sheets are identical to the old ones, and the crossed-feedback fault
+       was rewritten against the new sheet.
+     - make sheets (doc/plots), sorted netlist diff, lvs of the core
 
 4 Review of the plan for the corners, the core, the model and the flow
 ======================================================================
