@@ -27,7 +27,7 @@ all: netlist logic layout
 # ----------------------------------------------------------------------------
 
 # the drawn leaves without their estimated wire loads, for LVS and extraction
-LVS_NETLISTS := $(patsubst %,build/xschem/%.lvs.spice,lna_stage vga_stage bias_mirror) \
+LVS_NETLISTS := $(patsubst %,build/xschem/%.lvs.spice,lna_stage vga_stage bias_mirror gain_switch) \
                 build/spice/licwave_core.lvs.spice
 
 netlist: $(NETLISTS) $(LVS_NETLISTS)
@@ -63,7 +63,7 @@ build/logic/licwave_tar.spice: rtl/licwave_tar.sv logic/synth.tcl logic/netlist_
 # Drawn core
 # ----------------------------------------------------------------------------
 
-layout: build/layout/licwave_core.gds
+layout: build/layout/licwave_core.gds build/layout/gain_switch.gds
 
 NPN_CELLS := $(patsubst %,build/layout/npn13G2_nx%.gds,1 5 7 10)
 
@@ -80,6 +80,13 @@ build/layout/licwave_core.gds: layout/licwave_core.tcl layout/extblock.py $(NPN_
 	cd build/layout && PDK=ihp-sg13g2 magic -dnull -noconsole -rcfile $(MAGICRC) \
 	  $(CURDIR)/layout/licwave_core.tcl < /dev/null > magic.log 2>&1
 	@grep -q '^licwave_core.gds written' build/layout/magic.log || { echo "Magic stopped, see build/layout/magic.log"; exit 1; }
+	$(PYTHON) layout/extblock.py $@
+
+build/layout/gain_switch.gds: layout/gain_switch.tcl layout/extblock.py build/layout/npn13G2_nx1.gds
+	rm -f $@
+	cd build/layout && PDK=ihp-sg13g2 magic -dnull -noconsole -rcfile $(MAGICRC) \
+	  $(CURDIR)/layout/gain_switch.tcl < /dev/null > gain_switch.log 2>&1
+	@grep -q '^gain_switch.gds written' build/layout/gain_switch.log || { echo "Magic stopped, see build/layout/gain_switch.log"; exit 1; }
 	$(PYTHON) layout/extblock.py $@
 
 core: all
