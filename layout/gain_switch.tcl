@@ -106,31 +106,35 @@ proc half_width {kind nf} {
   return [expr {$nf * ($length($kind) + 0.38) / 2.0 + 0.59 + $edge($kind)}]
 }
 
-# One gate contact, on the channel side. A pmos hangs from its rail and an
-# nmos stands on its rail, the guard-ring metal centred on the rail edge.
-# With tie set, the source strips are run into the guard ring.
+# A pmos hangs from its rail and an nmos stands on its rail, the guard-ring
+# metal centred on the rail edge. Gate contacts stay on both ends, because
+# with one end open the generator cuts pSD short of the gate (pSD.i, pSD.j).
+# Gates are joined here rather than by the generator, whose metal2 gate bar
+# comes 0.15 um from an nmos drain strip (M2.b). With tie set, the sources
+# reach the rail on metal3 just outside the guard ring.
 proc mos {kind w nf x rail tie} {
-  global edge length device_count
+  global length device_count
   set l $length($kind)
   set p [expr {$l + 0.38}]
   set fw [expr {double($w) / $nf}]
   set hx [expr {$nf * $p / 2.0 + 0.59}]
-  set hy [expr {$fw / 2.0 + 0.575}]
-  set upper [string match *pmos $kind]
-  if {$upper} {
+  set hy [expr {$fw / 2.0 + 0.67}]
+  if {[string match *pmos $kind]} {
     set yc [expr {$rail + 0.08 - $hy}]
-    set contacts {topc 0 botc 1}
-    set strip 0.13
+    set side -1
   } else {
     set yc [expr {$rail - 0.08 + $hy}]
-    set contacts {topc 1 botc 0}
-    set strip 0.15
+    set side 1
   }
-  set llx [expr {$x - $hx - $edge($kind)}]
-  set lly [expr {$yc - $hy - $edge($kind)}]
+
+  # gencell puts the guard-ring metal's corner 0.08 um below and left of the box
+  set llx [expr {$x - $hx + 0.08}]
+  set lly [expr {$yc - $hy + 0.08}]
   box [format %.3fum $llx] [format %.3fum $lly] [format %.3fum $llx] [format %.3fum $lly]
+  # lv_nmos strips end 0.1 um from its gate pads (M2.b), so it gets its own vias
+  set own_vias [expr {$kind eq "lv_nmos"}]
   magic::gencell sg13g2::sg13_$kind mos[incr device_count] w [format %g $fw] l $l nf $nf m 1 \
-    guard 1 conn_gates 1 {*}$contacts
+    guard 1 viasrc [expr {$own_vias ? 0 : 100}] viadrn [expr {$own_vias ? 0 : 100}]
 
   # drains take the strips of the rightmost one's parity
   set drains {}
@@ -139,23 +143,44 @@ proc mos {kind w nf x rail tie} {
     set sx [expr {$x + ($k - $nf / 2.0) * $p}]
     if {($nf - $k) % 2 == 0} { lappend drains $sx } else { lappend sources $sx }
   }
-  if {$upper} {
-    set gate [expr {$yc - $fw / 2.0 - 0.125}]
-    set near [expr {$yc - $fw / 2.0 + 0.40}]
-    set far  [expr {$yc + $fw / 2.0 - 0.35}]
-  } else {
-    set gate [expr {$yc + $fw / 2.0 + 0.125}]
-    set near [expr {$yc + $fw / 2.0 - 0.40}]
-    set far  [expr {$yc - $fw / 2.0 + 0.35}]
+  set gate [expr {$yc + $side * ($fw / 2.0 + 0.22)}]
+  set near [expr {$yc + $side * ($fw / 2.0 - 0.3)}]
+  set far  [expr {$yc - $side * ($fw / 2.0 - 0.3)}]
+
+  # gates joined by a metal2 skirt on the channel side; the single pads on
+  # the rail side are lengthened to the metal2 area rule (M2.d)
+  set skirt [expr {$nf > 1 ? $nf * $p / 2.0 : 0.15}]
+  rect m2 [expr {$x - $skirt}] $gate [expr {$x + $skirt}] [expr {$gate + $side * 0.5}]
+  set rail_gate [expr {$yc - $side * ($fw / 2.0 + 0.22)}]
+  for {set k 0} {$k < $nf} {incr k} {
+    set gx [expr {$x + ($k + 0.5 - $nf / 2.0) * $p}]
+    rect m2 [expr {$gx - 0.13}] $rail_gate [expr {$gx + 0.13}] [expr {$rail_gate - $side * 0.45}]
   }
-  if {$tie} {
-    foreach sx $sources {
-      if {$upper} {
-        rect m1 [expr {$sx - $strip}] [expr {$yc + $fw / 2.0}] [expr {$sx + $strip}] [expr {$yc + $hy - 0.08}]
-      } else {
-        rect m1 [expr {$sx - $strip}] [expr {$yc - $hy + 0.08}] [expr {$sx + $strip}] [expr {$yc - $fw / 2.0}]
-      }
+
+  # via1 in the middle of each strip, metal2 led out past the guard ring,
+  # where the straps land
+  if {$own_vias} {
+    set moved_drains {}
+    set moved_sources {}
+    foreach sx [concat $drains $sources] {
+      set out [expr {$sx < $x ? -1 : 1}]
+      rect via1 [expr {$sx - 0.145}] [expr {$yc - 0.1}] [expr {$sx + 0.145}] [expr {$yc + 0.1}]
+      rect m2 $sx [expr {$yc - 0.1}] [expr {$x + $out * ($hx + 0.35)}] [expr {$yc + 0.1}]
+      set landing [expr {$x + $out * ($hx + 0.11)}]
+      if {$sx in $drains} { lappend moved_drains $landing } else { lappend moved_sources $landing }
     }
+    set drains $moved_drains
+    set sources $moved_sources
+    set near $yc
+    set far $yc
+  }
+
+  if {$tie} {
+    set xt [expr {$x - $hx - 0.45}]
+    set ry [expr {$rail - $side * 0.32}]
+    strap $sources $far $xt
+    wire m3 0.3 $xt $far $xt $ry
+    stack $xt $ry 1 3
   }
   return [dict create yc $yc fw $fw gate $gate near $near far $far \
             drains $drains sources $sources right [lindex $drains end]]
