@@ -93,6 +93,7 @@ core: all
 	signoff run signoff/licwave_core.toml
 	signoff sim $(CONFIG) sparam --corner typical
 	$(PYTHON) layout/render.py build/layout/licwave_core.gds doc/plots/core_layout.png
+	$(PYTHON) layout/render.py build/layout/gain_switch.gds doc/plots/gain_switch_layout.png
 
 # ----------------------------------------------------------------------------
 # Sheet pictures for the datasheet

@@ -131,6 +131,7 @@ proc mos {kind w nf x rail tie} {
   set llx [expr {$x - $hx + 0.08}]
   set lly [expr {$yc - $hy + 0.08}]
   box [format %.3fum $llx] [format %.3fum $lly] [format %.3fum $llx] [format %.3fum $lly]
+
   # lv_nmos strips end 0.1 um from its gate pads (M2.b), so it gets its own vias
   set own_vias [expr {$kind eq "lv_nmos"}]
   magic::gencell sg13g2::sg13_$kind mos[incr device_count] w [format %g $fw] l $l nf $nf m 1 \

@@ -61,3 +61,33 @@ is now one instance of three 66.7 um squares (m = 3, 4,450 um2 each), the
 same area and capacitance, with the Metal5 plate on vss. Three separate
 instances gave the same circuit, but the dc bench's operating point at
 2.75 V and 85 C then stalled (section 8 of the vga_stage note).
+
+6 First layout refused by DRC
+-----------------------------
+
+``layout/gain_switch.tcl`` draws the cell with Magic's device generators. Its
+first versions failed DRC in ``signoff run signoff/licwave_core.toml``
+(2026-12-20) for the reasons below. LVS matched from the start, including the
+two reservoirs as three drawn cap_cmim each against the schematic's m = 3.
+
+- ``gencell`` puts the corner of a MOS guard-ring metal 0.08 um below and left
+  of the box, not the corner of the well. Every device landed 0.77 um low and
+  left, its ring missed the rail, and the floating wells gave NW.b1 with
+  metal spacing errors. Devices are now placed by the ring metal.
+- With the gate contact on one end only (``topc 0`` or ``botc 0``) the
+  generator ends pSD 0.22 um past a PFET gate (pSD.i, pSD.i1) and brings the
+  ring's pSD within 0.3 um of an NFET gate (pSD.j, pSD.j1). Both ends are
+  contacted again.
+- The generator's joined gate bar on Metal2 (``conn_gates 1``) comes 0.15 um
+  from the ends of an nmos source or drain strip (M2.b), and its Metal1 bar
+  sat 0.185 um from a ring widened by the rail (M1.e). The gates are joined
+  by a Metal2 skirt on the channel side instead, the single rail-side pads
+  are lengthened for M2.d, and the sources reach the rail on Metal3 outside
+  the ring.
+- In the 0.5 um lv_nmos the generator's own source and drain Metal2 ends
+  0.1 um from its gate pads (M2.b) and is under the Metal2 area. That device
+  is drawn without the generator's source and drain vias. It gets one Via1
+  in the middle of each strip, and its Metal2 is led out past the ring.
+- Magic's cap_cmim generator clamps a side to 30 um and only prints
+  "Capacitor width must be <= 30.0". The 66.7 um squares are drawn with its
+  side limit raised to 75 um, the square that MIM.g allows.

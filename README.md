@@ -60,23 +60,25 @@ before drawing, at the worst corner.
 | Greatest HBT VCE in test mode | at most 1.5 V | 1.506 V | 1.506 V | typical | | missed, pending |
 | Power at 2.5 V | at most 60 mW | 37.0 mW | | | | met |
 
-The drawn core signs off in `signoff/licwave_core.toml`: DRC and LVS clean,
-106,480 um2, and its core_gain row (the extracted core with its coils, the
-schematic gain_switch and the 100 ohm load) at least 15.55 dB at slow_hot
-against 14 dB, from the `signoff run` of 2026-12-20. The whole channel on the
-extracted core is not signed off yet: in its run of 2026-12-20 the slow_hot
-operating point of sparam did not converge and testmode at slow_cold ran past
-its limit. That run gave, extracted, at typical: gain 19.64 dB, ripple
+The drawn core and the drawn gain_switch sign off together in
+`signoff/licwave_core.toml`: DRC and LVS clean (106,480 um2 and 58,983 um2),
+and the core_gain row (both cells extracted, with the coils and the 100 ohm
+load) at least 15.55 dB at slow_hot against 14 dB, from the `signoff run` of
+2026-12-20. The whole channel on the extracted core is not signed off yet: in
+its run of 2026-12-20 the slow_hot operating point of sparam did not converge
+and testmode at slow_cold ran past its limit. That run gave, extracted, at typical: gain 19.64 dB, ripple
 2.35 dB, noise figure 3.87 dB, S11 -15.79 dB, mu_dd 1.009 and OP1dB
 -8.13 dBm.
 
 The curves below are from the schematic of 2026-12-19 and show the first
-channel, not the present one. The layout picture is the drawn core of
-2026-12-20.
+channel, not the present one. The layout pictures are the drawn core and
+gain_switch of 2026-12-20.
 
 ![Gain at each code, input match and noise figure](doc/plots/gain_typical.png)
 
 ![Drawn core](doc/plots/core_layout.png)
+
+![Drawn gain switch](doc/plots/gain_switch_layout.png)
 
 ## 2 Use
 
@@ -94,8 +96,8 @@ The other targets are listed below.
 | `make corners` | every whole-channel bench at the four corners |
 | `make mc VDD=2.25 TEMP=-40` | the 30 fixed-seed mismatch samples of the code bench |
 | `make testmode` | the test-access bench at typical |
-| `make layout` | the core's GDS from `layout/licwave_core.tcl` |
-| `make core` | the core drawn, its DRC, LVS, extraction and core bench at every corner, the extracted sparam bench at typical, and the layout picture |
+| `make layout` | the GDS of the core and of gain_switch from `layout/licwave_core.tcl` and `layout/gain_switch.tcl` |
+| `make core` | the core and gain_switch drawn, their DRC, LVS, extraction and core bench at every corner, the extracted sparam bench at typical, and the layout pictures |
 | `make crossed` | each block's shortest bench at the crossed corners of `benches/crossed_corners.toml` |
 
 One bench is rerun at one corner with
@@ -112,7 +114,7 @@ The project needs the following tools on PATH.
 | signoff | sign-off of every row against the locked limits; only a last line of SIGNOFF PASS is signed off |
 | ngspice 45 | every bench |
 | xschem | netlists of the leaf schematics |
-| Magic 8.3 | the core's layout from its Tcl script |
+| Magic 8.3 | the layouts of the core and gain_switch from their Tcl scripts |
 | KLayout with its Python module | the kit's npn13G2 PCells, EXTBlock on the rppd, the layout picture |
 | Yosys with read_slang | synthesis of the register to sg13g2 cells |
 | Icarus Verilog | the register's self-checking bench |
@@ -128,7 +130,7 @@ The folders are listed below.
 |---|---|
 | xschem/ | leaf schematics and symbols: lna_stage, vga_stage, bias_mirror, gain_switch, power_detector |
 | spice/ | licwave_core, licwave (with licwave_rf, the coils and their route estimates) and the coil model |
-| layout/ | the core's Magic script, the npn13G2 PCell script, the EXTBlock step and the picture script |
+| layout/ | the Magic scripts of the core and gain_switch, the npn13G2 PCell script, the EXTBlock step and the picture script |
 | rtl/, tb/, logic/ | the test-access register, its bench and its synthesis to a cell netlist |
 | benches/ | plain ngspice decks, one a bench, and the crossed-corner configuration |
 | licwave/ | measurement code that the benches call after each run |
