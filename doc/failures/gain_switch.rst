@@ -66,14 +66,16 @@ instances gave the same circuit, but the dc bench's operating point at
 -----------------------------
 
 ``layout/gain_switch.tcl`` draws the cell with Magic's device generators. Its
-first versions failed DRC in ``signoff run signoff/licwave_core.toml``
-(2026-12-20) for the reasons below. LVS matched from the start, including the
-two reservoirs as three drawn cap_cmim each against the schematic's m = 3.
+first versions failed in ``signoff run signoff/licwave_core.toml``
+(2026-12-20) for the reasons below. Once the devices sat where the script
+meant them, LVS matched, including the two reservoirs as three drawn cap_cmim
+each against the schematic's m = 3.
 
 - ``gencell`` puts the corner of a MOS guard-ring metal 0.08 um below and left
   of the box, not the corner of the well. Every device landed 0.77 um low and
-  left, its ring missed the rail, and the floating wells gave NW.b1 with
-  metal spacing errors. Devices are now placed by the ring metal.
+  left, its ring missed the rail, the floating wells gave NW.b1 with metal
+  spacing errors, and LVS found sl6 and sd6 shorted. Devices are now placed
+  by the ring metal.
 - With the gate contact on one end only (``topc 0`` or ``botc 0``) the
   generator ends pSD 0.22 um past a PFET gate (pSD.i, pSD.i1) and brings the
   ring's pSD within 0.3 um of an NFET gate (pSD.j, pSD.j1). Both ends are
