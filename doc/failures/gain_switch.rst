@@ -62,8 +62,8 @@ same area and capacitance, with the Metal5 plate on vss. Three separate
 instances gave the same circuit, but the dc bench's operating point at
 2.75 V and 85 C then stalled (section 8 of the vga_stage note).
 
-6 First layout refused by DRC
------------------------------
+6 First layout refused by DRC and LVS
+-------------------------------------
 
 ``layout/gain_switch.tcl`` draws the cell with Magic's device generators. Its
 first versions failed in ``signoff run signoff/licwave_core.toml``
