@@ -314,8 +314,8 @@ specification, the lock and the project as landed. It gave the cases below.
      - The core cannot reach top code without gain_switch, and the gain
        stage holds 91 units a side.
      - medium
-     - The core bench drives the core through the real gain_switch, a
-       schematic cell of the core's configuration. The array holds 91 units a
+     - The core bench drives the core through the real gain_switch, drawn
+       and extracted with it in the core's configuration. The array holds 91 units a
        side (7 fixed, 42 load-side, 42 dump-side) in 13 rows of 14 with a
        dummy at each row end, and LVS matches it.
      - core_gain row; LVS of the core
