@@ -26,14 +26,16 @@ Rsp   sp rf_outp 42
 Rsn   sn rf_outn 42
 Cl3   rf_outp 0 40f
 Cl4   rf_outn 0 40f
-Rden  vdd_logic det_en 100
+* det_en rises at 2 ns, as the register's first load enables the detector
+Vden  den 0 pwl(0 0 2n 0 2.1n {vdd_logic})
+Rden  den det_en 100
 Rdet  det_out 0 1meg
 Cdet  det_out 0 10p
 
 Xdet rf_outp rf_outn det_en iref vdd_logic det_out vdd 0 power_detector
 
 .control
-save v(det_out)
+save v(det_out) v(xdet.c4) v(xdet.fe)
 tran 10p 100n 0 20p
 meas tran zero avg v(det_out) from=18n to=19n
 meas tran high avg v(det_out) from=49n to=50n
@@ -51,6 +53,9 @@ let fall_ns = 1e9*(fall_at-50e-9)
 let return_mv = 1e3*(back-zero)
 meas tran moved avg v(det_out) from=89n to=90n
 let iref_shift_mv = 1e3*(moved-back)
-print step_mv overshoot_pct rise_ns fall_ns return_mv iref_shift_mv
+let vce_follower = v(xdet.c4)-v(xdet.fe)
+meas tran enable_vce_v max vce_follower from=0 to=18n
+meas tran step_vce_v max vce_follower from=18n to=100n
+print step_mv overshoot_pct rise_ns fall_ns return_mv iref_shift_mv enable_vce_v step_vce_v
 .endc
 .end

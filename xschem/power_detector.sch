@@ -95,19 +95,21 @@ C {lab_pin.sym} 620 770 0 1 {name=l53 sig_type=std_logic lab=cj}
 C {lab_pin.sym} 580 800 0 0 {name=l54 sig_type=std_logic lab=vmf}
 C {lab_pin.sym} 620 830 0 1 {name=l55 sig_type=std_logic lab=eka}
 C {lab_pin.sym} 620 800 0 1 {name=l56 sig_type=std_logic lab=vss}
-T {7 uA keeps cj defined when disabled} 670 840 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/rppd.sym} 600 1000 0 0 {name=RKA w=5e-07 l=3.8e-05 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {about 80 uA, so the disabled pair stays under 1.45 V} 670 840 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/rppd.sym} 600 1000 0 0 {name=RKA w=5e-07 l=2.2e-06 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 970 0 0 {name=l57 sig_type=std_logic lab=eka}
 C {lab_pin.sym} 600 1030 0 0 {name=l58 sig_type=std_logic lab=vss}
+T {1.1 kohm, the bleed's 3.4 um less the VBE step} 670 1040 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/npn13G2.sym} 600 1200 0 0 {name=QKB model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 620 1170 0 1 {name=l59 sig_type=std_logic lab=cr}
 C {lab_pin.sym} 580 1200 0 0 {name=l60 sig_type=std_logic lab=vmf}
 C {lab_pin.sym} 620 1230 0 1 {name=l61 sig_type=std_logic lab=ekb}
 C {lab_pin.sym} 620 1200 0 1 {name=l62 sig_type=std_logic lab=vss}
 T {copy of QKA} 670 1240 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/rppd.sym} 600 1400 0 0 {name=RKB w=5e-07 l=3.8e-05 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 1400 0 0 {name=RKB w=5e-07 l=2.2e-06 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 1370 0 0 {name=l63 sig_type=std_logic lab=ekb}
 C {lab_pin.sym} 600 1430 0 0 {name=l64 sig_type=std_logic lab=vss}
+T {copy of RKA} 670 1440 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/npn13G2.sym} 900 0 0 0 {name=QBL model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 920 -30 0 1 {name=l65 sig_type=std_logic lab=cr}
 C {lab_pin.sym} 880 0 0 0 {name=l66 sig_type=std_logic lab=vmf}
@@ -142,15 +144,6 @@ C {sg13g2_pr/rppd.sym} 900 1200 0 0 {name=RG w=5e-07 l=0.00015 model=rppd body=v
 C {lab_pin.sym} 900 1170 0 0 {name=l85 sig_type=std_logic lab=gr}
 C {lab_pin.sym} 900 1230 0 0 {name=l86 sig_type=std_logic lab=gg}
 T {drops 0.6 V, QG under 1.5 V} 970 1240 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/rppd.sym} 600 1200 0 0 {name=RGD w=5e-07 l=1.93e-05 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 600 1170 0 0 {name=l301 sig_type=std_logic lab=gr}
-C {lab_pin.sym} 600 1230 0 0 {name=l302 sig_type=std_logic lab=gd}
-T {disabled: 10 kohm lowers gr, pair under 1.5 V} 670 1240 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 1400 0 0 {name=MGD w=4e-06 l=5e-07 ng=1 m="1 as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06" model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 1370 0 1 {name=l303 sig_type=std_logic lab=gd}
-C {lab_pin.sym} 580 1400 0 0 {name=l304 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 620 1430 0 1 {name=l305 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 620 1400 0 1 {name=l306 sig_type=std_logic lab=vss}
 C {sg13g2_pr/npn13G2.sym} 900 1400 0 0 {name=QG model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 920 1370 0 1 {name=l87 sig_type=std_logic lab=gg}
 C {lab_pin.sym} 880 1400 0 0 {name=l88 sig_type=std_logic lab=vmf}

@@ -275,5 +275,72 @@ With det_en low the squaring pair carries no current, so its emitters rest at
 vss while its collectors sit one VBE under the cascode base, which is one VSG
 of a PMOS diode under vdd. The dc bench's hot pass (2.75 V, 85 C, ff) reads
 1.515 V collector to emitter on both pair devices with det_en low at every
-code (extracted core, 2026-12-20), over the 1.5 V limit. The disabled cascode
-base has to come down by some 50 mV, which is open.
+code (extracted core, 2026-12-20), over the 1.5 V limit. The first answer
+was a pull-down on the cascode base (RGD, 10 kohm, switched by MGD while
+det_en is low), which note 18 replaces.
+
+18 Cascode-base pull-down cut the follower off at enable
+--------------------------------------------------------
+
+With RGD and MGD in place, testmode.vce_max_v read 1.506 V at typical on the
+follower Q4 (c4 to fe), against 1.408 V before. A run of the test-mode
+register sequence without the tone (schematic, typical, 2026-12-20) put the
+peak at 14.49 ns, 0.4 ns after the first sload edge raises det_en. The
+cascode base gr then rises by 0.36 V in about 0.3 ns. Q3R charges the
+replica collectors straight from the load node, while the charge for the
+pair collectors reaches it only through the PMOS mirror, so ld dips 67 mV
+within 0.2 ns. The 10 pF pin holds fe, the follower current collapses and
+c4 rises from 2.01 V to 2.27 V through R4, which puts 1.50 V across Q4. The
+follower's collector clamp and the sense pull-down played no part, and the
+code and the tone did not matter.
+
+A second attempt kept the pair biased while disabled and steered its current
+into a device on the same collector and emitter nodes, with the pair's and
+that device's bases each pulled 300 mV down by switched resistors. Base
+lines moved by separate switches cannot hand the current over cleanly,
+because the sum of two exponentials dips deeply at their crossing. The same
+trace showed ga rising 0.43 V and ld falling 0.56 V, and Q4 reached 1.67 V.
+
+The pull-down is gone, and the cascode base no longer moves with det_en.
+The disabled pair's voltage is lowered instead by more current in the
+keep-alive sinks QKA and QKB (RKA and RKB 2.2 um long, about 80 uA each in
+place of 7 uA), which raises the VBE of Q3 in both states. QKB draws from the
+load node what QKA adds through the mirror, so the rest drop does not
+change. det_step.sp now raises det_en at 2 ns and prints the follower's
+greatest VCE over the enable (enable_vce_v) and over the tone steps
+(step_vce_v).
+
+.. list-table:: signoff sim of det_step, schematic, 2026-12-20
+   :header-rows: 1
+
+   * - Detector
+     - Corner
+     - enable_vce_v (V)
+     - step_vce_v (V)
+     - step_mv
+   * - with RGD and MGD
+     - typical
+     - 1.516
+     - 1.398
+     - 227.8
+   * - with 80 uA keep-alive sinks
+     - typical
+     - 1.276
+     - 1.407
+     - 200.1
+   * - with 80 uA keep-alive sinks
+     - slow_hot
+     - 1.317
+     - 1.434
+     - 194.5
+   * - with 80 uA keep-alive sinks
+     - fast_cold
+     - 1.262
+     - 1.378
+     - 134.9
+
+The top step reads about 12 % less with the larger keep-alive current, which
+the cut does not see but the lowest code does. In the dc bench at fast_cold
+(``signoff sim signoff/licwave.toml dc --corner fast_cold``, 2026-12-20) the
+disabled pair reads 1.4445 V in the hot pass at code 7, and the greatest VCE
+of the run, 1.4505 V, is on the gain stage's input pair (xvga xqip).
