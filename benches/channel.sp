@@ -3,22 +3,23 @@ licwave channel bench
 * channel.sp   whole channel, top code then lowest code from the pins
 * ============================================================================
 .include $ROOT/spice/licwave.spice
+.options klu
 
 * -40 dBm available, well inside the linear range
 .param emf={sqrt(0.8*pwr(10, -40/10))}
 
-* The input bases charge through their 2 kohm bias resistors, about 5 ns, so
-* the top code is read at 29.4 to 30 ns. The code pins fall at 30 ns and the
-* lowest code is read at 37.4 to 38 ns. The tone is gated off in between.
+* The run starts from power-up. The first-stage tail current comes within 1 %
+* of its final value about 26 ns later at typical, so the top code is read at
+* 39.4 to 40 ns. The code pins fall at 40 ns and the lowest code is read at
+* 47.4 to 48 ns. The tone is gated off in between.
 
-* The run starts from the operating point with the supplies on, because the
-* detector's mirror filter holds iref low for about 100 ns after power-up.
-Vdd   vdd       0 {vdd}
-Vdl   vdd_logic 0 {vdd_logic}
-Iref  0 iref      {iref}
+* power-up, supplies and reference from zero over 1 ns
+Vdd   vdd       0 pwl(0 0 1n {vdd})
+Vdl   vdd_logic 0 pwl(0 0 1n {vdd_logic})
+Iref  0 iref      pwl(0 0 1n {iref})
 
-* code 7 until 30 ns, then code 0; reset released at 2 ns
-Vcode code 0 pwl(0 0 1n {vdd_logic} 30n {vdd_logic} 30.1n 0)
+* code 7 until 40 ns, then code 0; reset released at 2 ns
+Vcode code 0 pwl(0 0 1n {vdd_logic} 40n {vdd_logic} 40.1n 0)
 Rc0   code code_in0 100
 Rc1   code code_in1 100
 Rc2   code code_in2 100
@@ -28,7 +29,7 @@ Rsclk sclk  0 100
 Rsdat sdata 0 100
 Rsld  sload 0 100
 
-Vgate gate 0 pwl(0 0 20n 0 20.1n 1 30n 1 30.1n 0 33n 0 33.1n 1)
+Vgate gate 0 pwl(0 0 30n 0 30.1n 1 40n 1 40.1n 0 43n 0 43.1n 1)
 Bsp   sp 0 v = {emf/2}*sin(2*pi*14e9*time)*v(gate)
 Bsn   sn 0 v = {-emf/2}*sin(2*pi*14e9*time)*v(gate)
 Rp1   sp rf_inp 50
@@ -44,13 +45,19 @@ Xdut rf_inp rf_inn rf_outp rf_outn iref det_out
 
 .control
 save v(rf_outp) v(rf_outn) v(sp) v(sn) v(gate)
-tran 5p 38n 0 5p
+save xdut.xrf.xcore.vb1 xdut.xrf.xcore.vcas1 xdut.xrf.xcore.vtail1
+save xdut.xrf.xcore.vb2 xdut.xrf.vcas2 xdut.xrf.xcore.vtail2
+save xdut.xrf.xcore.xlna.edeg xdut.xrf.xcore.xvga.edeg v(iref)
+tran 5p 48n 0 5p uic
 let vout = v(rf_outp)-v(rf_outn)
 let vemf = v(sp)-v(sn)
 wrdata channel.txt vout vemf
 
+* reference, bias nodes and both tails' emitter drops, for the settling time
+wrdata bias.txt v(iref) xdut.xrf.xcore.vb1 xdut.xrf.xcore.vcas1 xdut.xrf.xcore.vtail1 xdut.xrf.xcore.vb2 xdut.xrf.vcas2 xdut.xrf.xcore.vtail2 xdut.xrf.xcore.xlna.edeg xdut.xrf.xcore.xvga.edeg
+
 * time with the tone on, from the gate
-meas tran rf_on integ v(gate) from=0 to=38n
+meas tran rf_on integ v(gate) from=0 to=48n
 let rf_time_ns = 1e9*rf_on
 print rf_time_ns
 .endc

@@ -176,14 +176,34 @@ def run_vce_max(folder):
 
 
 # each window ends just before the code pins change, or at the end of the run
-CHANNEL_WINDOWS = {TOP_CODE: 30.0e-9, 0: 38.0e-9}
+CHANNEL_WINDOWS = {TOP_CODE: 40.0e-9, 0: 48.0e-9}
 
 # the source EMF of the -40 dBm tone is 8.9 mV; far less means no tone in the window
 LEAST_EMF = 1e-3
 
 
+# bias nodes as the deck writes them, and the window that gives each final value;
+# tail1 and tail2 are the tails' emitter drops, so they follow the tail currents
+BIAS_NODES = ("iref", "vb1", "vcas1", "vtail1", "vb2", "vcas2", "vtail2", "tail1", "tail2")
+BIAS_FINAL = (39.4e-9, 40.0e-9)
+BIAS_CURRENTS = ("iref", "tail1", "tail2")
+
+
+def bias_settling(folder):
+    """Power-up settling time of each bias node to 1 % of its final value, in ns.
+
+    bias_settle_ns is the latest of the reference and the two tail currents.
+    """
+    time, values = read_real(Path(folder) / "bias.txt", len(BIAS_NODES))
+    result = {}
+    for index, node in enumerate(BIAS_NODES):
+        result[f"settle_ns_{node}"] = 1e9 * figures.settling_time(time, values[:, index], *BIAS_FINAL)
+    result["bias_settle_ns"] = max(result[f"settle_ns_{node}"] for node in BIAS_CURRENTS)
+    return result
+
+
 def channel(folder):
-    require_files(folder, "*.txt", ["channel.txt"])
+    require_files(folder, "*.txt", ["channel.txt", "bias.txt"])
     time, values = read_real(Path(folder) / "channel.txt", 2)
     gains = {}
     for code, end in CHANNEL_WINDOWS.items():
@@ -195,7 +215,9 @@ def channel(folder):
             raise BenchDataError(f"no output tone in the window ending at {end * 1e9:g} ns")
         # the 100 ohm load and the 100 ohm source: 6 dB between EMF and matched input
         gains[code] = 20 * np.log10(2 * out / emf)
-    return {"gain_top_db": gains[TOP_CODE], "gain_range_db": gains[TOP_CODE] - gains[0]}
+    result = {"gain_top_db": gains[TOP_CODE], "gain_range_db": gains[TOP_CODE] - gains[0]}
+    result.update(bias_settling(folder))
+    return result
 
 
 # Tails and input pairs are found by their place on each stage's tail node,

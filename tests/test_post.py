@@ -277,26 +277,63 @@ def test_limiter_answer_is_the_hand_value():
 # ----------------------------------------------------------------------------
 
 def write_channel(path, top_gain_db, low_gain_db, tone=True, output=True):
-    time = np.arange(0, 38e-9 + 1e-15, 2.5e-12)
+    time = np.arange(0, 48e-9 + 1e-15, 2.5e-12)
     emf_peak = np.sqrt(0.8 * 1e-4) if tone else 0.0
-    gate = ((time > 20.1e-9) & (time < 30e-9)) | (time > 33.1e-9)
+    gate = ((time > 30.1e-9) & (time < 40e-9)) | (time > 43.1e-9)
     emf = emf_peak * np.sin(2 * np.pi * 14e9 * time) * gate
-    gain = np.where(time < 30.05e-9, 10 ** (top_gain_db / 20), 10 ** (low_gain_db / 20))
+    gain = np.where(time < 40.05e-9, 10 ** (top_gain_db / 20), 10 ** (low_gain_db / 20))
     # EMF to matched input is half, and the output follows the input
     out = gain * emf / 2 * output
     path.write_text("".join(f"{t:.6e} {o:.8e} {t:.6e} {e:.8e}\n" for t, o, e in zip(time, out, emf)))
 
 
+def write_bias(path, time_constants):
+    """Bias nodes rising from zero as 1 - exp(-t / tau), one a time constant."""
+    time = np.arange(0, 48e-9 + 1e-15, 2.5e-12)
+    columns = [1.2 * (1 - np.exp(-time / tau)) for tau in time_constants]
+    path.write_text("".join(" ".join(f"{t:.6e} {c[k]:.8e}" for c in columns) + "\n"
+                            for k, t in enumerate(time)))
+
+
+BIAS_TAUS = [0.2e-9, 0.5e-9, 1e-9, 1e-9, 3e-9, 1e-9, 1e-9, 2e-9, 0.5e-9]
+
+
 def test_channel_gains_of_a_known_record(tmp_path, capsys):
     write_channel(tmp_path / "channel.txt", 21.5, 4.0)
+    write_bias(tmp_path / "bias.txt", BIAS_TAUS)
     code, values, _ = run_post("channel", tmp_path, capsys)
     assert code == 0
     assert values["gain_top_db"] == pytest.approx(21.5, abs=0.01)
     assert values["gain_range_db"] == pytest.approx(17.5, abs=0.01)
+    # within 1 % after tau ln 100: 13.816 ns for 3 ns, 9.210 ns for 2 ns, 2.303 ns for
+    # 0.5 ns and 0.921 ns for 0.2 ns; vb2 is a bias node, not a current
+    assert values["bias_settle_ns"] == pytest.approx(9.210, abs=0.005)
+    assert values["settle_ns_tail1"] == pytest.approx(9.210, abs=0.005)
+    assert values["settle_ns_vb2"] == pytest.approx(13.816, abs=0.005)
+    assert values["settle_ns_vb1"] == pytest.approx(2.303, abs=0.005)
+    assert values["settle_ns_iref"] == pytest.approx(0.921, abs=0.005)
+
+
+def test_channel_bias_that_starts_settled_fails(tmp_path, capsys):
+    write_channel(tmp_path / "channel.txt", 21.5, 4.0)
+    # every node already at its final value, as from an operating point
+    (tmp_path / "bias.txt").write_text("".join(" ".join([f"{t:.6e} 1.2"] * 9) + "\n"
+                                               for t in np.arange(0, 48e-9, 1e-10)))
+    code, values, err = run_post("channel", tmp_path, capsys)
+    assert (code, values) == (1, {})
+    assert "settling band" in err
+
+
+def test_channel_refuses_a_missing_bias_file(tmp_path, capsys):
+    write_channel(tmp_path / "channel.txt", 21.5, 4.0)
+    code, values, err = run_post("channel", tmp_path, capsys)
+    assert (code, values) == (1, {})
+    assert "bias.txt" in err
 
 
 def test_channel_without_a_tone_fails(tmp_path, capsys):
     write_channel(tmp_path / "channel.txt", 21.5, 4.0, tone=False)
+    write_bias(tmp_path / "bias.txt", BIAS_TAUS)
     code, values, err = run_post("channel", tmp_path, capsys)
     assert (code, values) == (1, {})
     assert "no tone" in err
@@ -304,6 +341,7 @@ def test_channel_without_a_tone_fails(tmp_path, capsys):
 
 def test_channel_without_an_output_fails(tmp_path, capsys):
     write_channel(tmp_path / "channel.txt", 21.5, 4.0, output=False)
+    write_bias(tmp_path / "bias.txt", BIAS_TAUS)
     code, values, err = run_post("channel", tmp_path, capsys)
     assert (code, values) == (1, {})
 

@@ -6,7 +6,7 @@ S {}
 E {}
 T {power_detector.sch   squaring detector with replica and follower} -400 -600 0 0 0.5 0.5 {}
 C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=RMF w=5e-07 l=1.93e-05 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=vmir}
+C {lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=vloc}
 C {lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=vmf}
 T {10 kohm and CMF hold vmf over 80 ns} 70 40 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/cap_cmim.sym} 0 200 0 0 {name=CMF model=cap_cmim w=7.5e-05 l=7.5e-05 m=1 spiceprefix=X}
@@ -304,6 +304,46 @@ C {sg13g2_pr/cap_cmim.sym} 2100 1400 0 0 {name=CF model=cap_cmim w=1e-05 l=1e-05
 C {lab_pin.sym} 2100 1370 0 0 {name=l191 sig_type=std_logic lab=det_out}
 C {lab_pin.sym} 2100 1430 0 0 {name=l192 sig_type=std_logic lab=vss}
 T {150 fF} 2170 1440 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/npn13G2.sym} 2400 0 0 0 {name=QF model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 2420 -30 0 1 {name=l201 sig_type=std_logic lab=fc}
+C {lab_pin.sym} 2380 0 0 0 {name=l202 sig_type=std_logic lab=vmir}
+C {lab_pin.sym} 2420 30 0 1 {name=l203 sig_type=std_logic lab=fq}
+C {lab_pin.sym} 2420 0 0 1 {name=l204 sig_type=std_logic lab=vss}
+T {copy of the reference diode, 100 uA} 2470 40 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/rppd.sym} 2400 200 0 0 {name=RFE w=1e-06 l=3e-06 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2400 170 0 0 {name=l205 sig_type=std_logic lab=fq}
+C {lab_pin.sym} 2400 230 0 0 {name=l206 sig_type=std_logic lab=vss}
+T {as the reference diode's emitter resistor} 2470 240 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/rppd.sym} 2400 400 0 0 {name=RPF w=5e-07 l=5.8e-06 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2400 370 0 0 {name=l207 sig_type=std_logic lab=pf}
+C {lab_pin.sym} 2400 430 0 0 {name=l208 sig_type=std_logic lab=fc}
+T {3 kohm keeps QF under 1.5 V} 2470 440 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 600 0 0 {name=MPF w=1e-05 l=5e-07 ng=2 m="1 as=3.4e-12 ad=1.7e-12 ps=2.14e-05 pd=1.07e-05" model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 570 0 1 {name=l209 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2380 600 0 0 {name=l210 sig_type=std_logic lab=pf}
+C {lab_pin.sym} 2420 630 0 1 {name=l211 sig_type=std_logic lab=pf}
+C {lab_pin.sym} 2420 600 0 1 {name=l212 sig_type=std_logic lab=vdd}
+T {as MPA, VSG near 1 V at 100 uA} 2470 640 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 800 0 0 {name=MPF2 w=1e-05 l=5e-07 ng=2 m="1 as=3.4e-12 ad=1.7e-12 ps=2.14e-05 pd=1.07e-05" model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 770 0 1 {name=l213 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2380 800 0 0 {name=l214 sig_type=std_logic lab=pf}
+C {lab_pin.sym} 2420 830 0 1 {name=l215 sig_type=std_logic lab=pg}
+C {lab_pin.sym} 2420 800 0 1 {name=l216 sig_type=std_logic lab=vdd}
+T {copy of MPF} 2470 840 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/rppd.sym} 2400 1000 0 0 {name=RPF2 w=5e-07 l=5.8e-06 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2400 970 0 0 {name=l217 sig_type=std_logic lab=pg}
+C {lab_pin.sym} 2400 1030 0 0 {name=l218 sig_type=std_logic lab=vloc}
+T {copy of RPF, matches the two drain voltages} 2470 1040 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/npn13G2.sym} 2400 1200 0 0 {name=QFD model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 2420 1170 0 1 {name=l219 sig_type=std_logic lab=vloc}
+C {lab_pin.sym} 2380 1200 0 0 {name=l220 sig_type=std_logic lab=vloc}
+C {lab_pin.sym} 2420 1230 0 1 {name=l221 sig_type=std_logic lab=fd}
+C {lab_pin.sym} 2420 1200 0 1 {name=l222 sig_type=std_logic lab=vss}
+T {local diode, CMF charges from it and not from iref} 2470 1240 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/rppd.sym} 2400 1400 0 0 {name=RFD w=1e-06 l=3e-06 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2400 1370 0 0 {name=l223 sig_type=std_logic lab=fd}
+C {lab_pin.sym} 2400 1430 0 0 {name=l224 sig_type=std_logic lab=vss}
+T {copy of RFE} 2470 1440 0 0 0.2 0.2 {layer=8}
 C {parax_cap.sym} 2700 10 0 0 {name=CWMC gnd=vss value=2f m=1}
 C {lab_pin.sym} 2700 0 0 0 {name=l193 sig_type=std_logic lab=mcm}
 C {parax_cap.sym} 2800 10 0 0 {name=CWIP gnd=vss value=2f m=1}
