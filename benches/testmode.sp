@@ -3,6 +3,7 @@ licwave testmode bench
 * testmode.sp   detector reading at each forced code, -35 dBm at 14 GHz
 * ============================================================================
 .include $ROOT/spice/licwave.spice
+.options klu
 
 * -35 dBm available from the 100 ohm differential source
 .param emf={sqrt(0.8*pwr(10, -35/10))}
@@ -12,40 +13,52 @@ Vdl   vdd_logic 0 {vdd_logic}
 Iref  0 iref      {iref}
 
 * ----------------------------------------------------------------------------
-* Register sequence, 32 ns windows
+* Register sequence
 * ----------------------------------------------------------------------------
-* sload rises at 14 + 32 j ns, j = 0 to 8. Load 0 sets force and det_en with
-* code 0 and lets the detector settle. Load j sets code j - 1. The five bits
-* of each load (force, det_en, code MSB first) are shifted by an sclk burst
-* rising 9.1 to 1.1 ns before its sload edge, while the tone is off.
+* Code k is read against the base time B = 18 + 23 k ns. Its sload edge is
+* at B, except code 0, whose load at 8 ns also raises det_en and so gets
+* 10 ns more to settle. The five bits of a load (force, det_en, code MSB
+* first) are clocked in on sclk edges 5.5 to 1.5 ns before its sload edge,
+* while the tone is off. The 1 ns clock is gated only while it is low.
 Vrst  rstd  0 pwl(0 0 2n 0 2.1n {vdd_logic})
-Vfree free  0 pulse(0 {vdd_logic} 0.9n 0.1n 0.1n 0.9n 2n)
-Vbrst burst 0 pulse(0 1 3n 0.1n 0.1n 10.4n 32n)
+Vfree free  0 pulse(0 {vdd_logic} 0.5n 0.05n 0.05n 0.45n 1n)
+Vbrst burst 0 pwl(0 0 2.1n 0 2.15n 1 7.1n 1 7.15n 0 35.1n 0 35.15n 1 40.1n 1 40.15n 0
++ 58.1n 0 58.15n 1 63.1n 1 63.15n 0 81.1n 0 81.15n 1 86.1n 1 86.15n 0 104.1n 0 104.15n 1
++ 109.1n 1 109.15n 0 127.1n 0 127.15n 1 132.1n 1 132.15n 0 150.1n 0 150.15n 1 155.1n 1
++ 155.15n 0 173.1n 0 173.15n 1 178.1n 1 178.15n 0)
 Bclk  clkd  0 v = v(free)*v(burst)
-Vld   loadd 0 pulse(0 {vdd_logic} 14n 0.1n 0.1n 1.9n 32n)
-* sdata: bit i of load j from 2 i - 10 to 2 i - 8 ns about its sload edge
-Vdat  datad 0 pwl(0 0 4.0n 0 4.1n 1 8.0n 1 8.1n 0 36.0n 0 36.1n 1 40.0n 1 40.1n 0 68.0n 0 68.1n 1 72.0n 1
-+ 72.1n 0 76.0n 0 76.1n 1 78.0n 1 78.1n 0 100.0n 0 100.1n 1 104.0n 1 104.1n 0 106.0n 0
-+ 106.1n 1 108.0n 1 108.1n 0 132.0n 0 132.1n 1 136.0n 1 136.1n 0 138.0n 0 138.1n 1 142.0n
-+ 1 142.1n 0 164.0n 0 164.1n 1 170.0n 1 170.1n 0 196.0n 0 196.1n 1 202.0n 1 202.1n 0
-+ 204.0n 0 204.1n 1 206.0n 1 206.1n 0 228.0n 0 228.1n 1 236.0n 1 236.1n 0 260.0n 0 260.1n
-+ 1 270.0n 1 270.1n 0)
+Vld   loadd 0 pwl(0 0 8n 0 8.05n {vdd_logic} 9n {vdd_logic} 9.05n 0
++ 41n 0 41.05n {vdd_logic} 42n {vdd_logic} 42.05n 0 64n 0 64.05n {vdd_logic} 65n {vdd_logic} 65.05n 0
++ 87n 0 87.05n {vdd_logic} 88n {vdd_logic} 88.05n 0 110n 0 110.05n {vdd_logic} 111n {vdd_logic} 111.05n 0
++ 133n 0 133.05n {vdd_logic} 134n {vdd_logic} 134.05n 0 156n 0 156.05n {vdd_logic} 157n {vdd_logic} 157.05n 0
++ 179n 0 179.05n {vdd_logic} 180n {vdd_logic} 180.05n 0)
+* bit i of a load is held from i - 6 to i - 5 ns about its sload edge
+Vdat  datad 0 pwl(0 0 2n 0 2.05n 1 4n 1 4.05n 0 35n 0 35.05n 1 37n 1 37.05n 0 39n 0
++ 39.05n 1 40n 1 40.05n 0 58n 0 58.05n 1 60n 1 60.05n 0 61n 0 61.05n 1 62n 1 62.05n 0
++ 81n 0 81.05n 1 83n 1 83.05n 0 84n 0 84.05n 1 86n 1 86.05n 0 104n 0 104.05n 1 107n 1
++ 107.05n 0 127n 0 127.05n 1 130n 1 130.05n 0 131n 0 131.05n 1 132n 1 132.05n 0
++ 150n 0 150.05n 1 154n 1 154.05n 0 173n 0 173.05n 1 178n 1 178.05n 0)
+Bdat  datab 0 v = {vdd_logic}*v(datad)
 Rrst  rstd  rst_n 100
 Rclk  clkd  sclk  100
 Rld   loadd sload 100
-Rdat  datad sdata 100
+Rdat  datab sdata 100
 Rc0   code_in0 0 100
 Rc1   code_in1 0 100
 Rc2   code_in2 0 100
 
 * ----------------------------------------------------------------------------
-* Tone, on from 9 to 19 ns after each code's sload
+* Tone, on from B + 7.5 to B + 12.5 ns
 * ----------------------------------------------------------------------------
-* The zero-input value is read from 7.9 to 8.9 ns and again from 28 to
-* 29 ns, and the tone from 17.9 to 18.9 ns, so that a slow drift of the
-* zero-input value cancels in their mean. The same readings 2 ns earlier show
-* how far each one still moves.
-Vgate gate 0 pulse(0 1 54.95n 0.1n 0.1n 9.9n 32n)
+* The zero-input value is read from B + 7 to B + 7.5 ns, once the code
+* change has settled, and again from B + 22 to B + 22.5 ns, and the tone
+* from B + 12 to B + 12.5 ns, so that a slow drift of the zero-input value
+* cancels in their mean. The same readings 1 ns earlier show how far each
+* one still moves.
+Vgate gate 0 pwl(0 0 25.5n 0 25.55n 1 30.5n 1 30.55n 0 48.5n 0 48.55n 1 53.5n 1 53.55n 0
++ 71.5n 0 71.55n 1 76.5n 1 76.55n 0 94.5n 0 94.55n 1 99.5n 1 99.55n 0 117.5n 0 117.55n 1
++ 122.5n 1 122.55n 0 140.5n 0 140.55n 1 145.5n 1 145.55n 0 163.5n 0 163.55n 1 168.5n 1
++ 168.55n 0 186.5n 0 186.55n 1 191.5n 1 191.55n 0)
 Bsp   sp 0 v = {emf/2}*sin(2*pi*14e9*time)*v(gate)
 Bsn   sn 0 v = {-emf/2}*sin(2*pi*14e9*time)*v(gate)
 Rp1   sp rf_inp 50
@@ -75,25 +88,25 @@ shell PYTHONPATH=$ROOT python3 -m licwave.post hbt_scripts .
 source pass.sp
 quit
 
-save v(det_out) v(gate) v(iref)
+save v(det_out) v(gate)
 option method=trap
-tran 10p 299.5n 0 100p
-wrdata det_out.txt v(det_out) v(iref)
+tran 10p 201.5n 0 100p
+wrdata det_out.txt v(det_out)
 
 foreach code 0 1 2 3 4 5 6 7
-  let load = 46e-9 + 32e-9*$code
-  let z1 = load + 5.9e-9
-  let z2 = load + 6.9e-9
-  let z3 = load + 7.9e-9
-  let z4 = load + 8.9e-9
-  let t1 = load + 15.9e-9
-  let t2 = load + 16.9e-9
-  let t3 = load + 17.9e-9
-  let t4 = load + 18.9e-9
-  let a1 = load + 26e-9
-  let a2 = load + 27e-9
-  let a3 = load + 28e-9
-  let a4 = load + 29e-9
+  let base = 18e-9 + 23e-9*$code
+  let z1 = base + 6e-9
+  let z2 = base + 6.5e-9
+  let z3 = base + 7e-9
+  let z4 = base + 7.5e-9
+  let t1 = base + 11e-9
+  let t2 = base + 11.5e-9
+  let t3 = base + 12e-9
+  let t4 = base + 12.5e-9
+  let a1 = base + 21e-9
+  let a2 = base + 21.5e-9
+  let a3 = base + 22e-9
+  let a4 = base + 22.5e-9
   * a failed meas keeps its old value, so an absurd one is set first
   let ze{$code} = 1e3
   let zr{$code} = 1e3
@@ -109,7 +122,7 @@ foreach code 0 1 2 3 4 5 6 7
   meas tran ar{$code} avg v(det_out) from=$&a3 to=$&a4
 end
 let rf_on = 1e3
-meas tran rf_on integ v(gate) from=0 to=299.5n
+meas tran rf_on integ v(gate) from=0 to=201.5n
 
 * the readings go to a plot of their own, where wrdata pairs each with zero
 setplot new

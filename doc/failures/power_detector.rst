@@ -10,7 +10,7 @@ pair current. The replica's bases take the output's common mode from a
 moves both pairs alike. A follower with a current-sense pull-down drives the
 pin. Notes
 1 to 7 record the first detector, whose reading was a fall of det_out. Notes
-8 to 14 record the present one. Figures come from the schematic netlist in
+8 to 20 record the present one. Figures come from the schematic netlist in
 ngspice.
 
 1 Class-A follower could not pull 10 pF down
@@ -167,8 +167,8 @@ came from the same kind of run and were low in the same way. With a 200 ps
 step limit outside the tone the trapezoid stopped at slow_hot with a time
 step too small at 35.6 ns, so the limit is 100 ps.
 
-15 Present figures
-------------------
+15 Figures before notes 18 to 20
+--------------------------------
 
 The figures below come from the schematic on 2026-12-20, each by
 ``signoff sim signoff/licwave.toml BENCH --corner CORNER``. The testmode
@@ -266,7 +266,7 @@ bias vb1 stood at 0.77 V instead of about 1.3 V at 25 ns, and the top-code
 gain read -0.88 dB. The channel bench now starts from the operating point
 with the supplies on. The bias still needs about 100 ns to settle after
 power-up, which is open: the filter needs a reference of its own that does
-not draw on iref.
+not draw on iref. Note 19 gives it one.
 
 17 Disabled pair at 2.75 V and 85 C
 -----------------------------------
@@ -344,3 +344,58 @@ the cut does not see but the lowest code does. In the dc bench at fast_cold
 (``signoff sim signoff/licwave.toml dc --corner fast_cold``, 2026-12-20) the
 disabled pair reads 1.4445 V in the hot pass at code 7, and the greatest VCE
 of the run, 1.4505 V, is on the gain stage's input pair (xvga xqip).
+
+19 Mirror filter fed from its own diode
+---------------------------------------
+
+RMF and CMF now hang on a local diode (QFD with RFD, as the reference diode
+QM with RM) that a copy of the reference (QF with RFE, base on vmir) feeds
+through a 1:1 PMOS mirror (MPF, MPF2). iref then carries only the base
+current of QF. Both mirror branches hold a 3 kohm resistor (RPF, RPF2), which
+keeps QF under 1.5 V at 2.75 V and sets the two PMOS drains near the same
+voltage, so vloc stays within 2.3 mV of iref at every corner
+(operating point of the detector alone, 2026-12-20). The first try had
+5 kohm there, which left QF 0.36 V across at slow_cold, with its base-collector
+junction 0.5 V forward and vloc 3.4 mV under iref. The two branches draw
+about 0.2 mA more from vdd.
+
+channel.sp now ramps vdd, vdd_logic and iref from zero over 1 ns, runs with
+uic, and reads the top code at 39.4 to 40 ns and the lowest code at 47.4 to
+48 ns. The post script writes the time at which each bias node last left 1 %
+of its value over the top-code window. bias_settle_ns is the latest of iref
+and the two tails' emitter drops, which carry the tail currents. The run
+fails when a node starts inside its band, as it would from an operating
+point. At typical (``signoff sim signoff/licwave.toml channel --corner
+typical``, schematic, 2026-12-20) iref settles in 2.6 ns, the first-stage tail
+in 26.5 ns and the gain-stage tail in 19.8 ns. The input-stage base bias vb1
+still rises about 0.5 % a nanosecond at 40 ns (settle_ns_vb1 = 36.7 ns), with
+iref settled, so what holds it lies in bias_mirror or lna_stage and is open
+there. The top-code gain reads 22.21 dB and the range 16.79 dB.
+
+20 Test-mode run took 12 to 40 minutes a corner
+-----------------------------------------------
+
+The bench ran 300 ns with the tone on 10 ns a code and a 100 ps step limit.
+Of that, the tone costs most. With the tone's step held near 9 ps, the whole
+channel with the register takes about 5 s a nanosecond of tone on one thread
+at typical, and about 0.6 s a nanosecond without it, and about 85 % of each
+iteration is device evaluation (ngspice rusage of a 4 ns tone run, typical).
+A fixed 9 ps step limit needed a quarter fewer iterations than the dummy RC
+but holds for the whole run, so the RC stays.
+
+The bench now runs 201.5 ns with KLU as the linear solver, which took 30 s
+for the first 40 ns against 46 s with the default solver. The register
+shifts on a 1 ns clock during the fall after each tone. The windows follow
+what the readings showed at typical:
+
+* A code change kicks det_out by up to 10 mV at code 7 and takes 7 to 8 ns to
+  come within 0.5 mV, without the tone. The zero-input value is read 7 ns
+  after the sload edge. With it read at 3.5 ns, code 7's value still moved
+  6.4 mV over the last nanosecond.
+* The tone runs 5 ns a code, 40 ns in all. det_out then lies within about
+  2 % of its final value. The top code moves 4.7 % and the others 1.4 to
+  3.4 % over the last nanosecond. A shortfall that is the same fraction at
+  every code leaves the cut unchanged and lowers the lowest reading.
+* The second zero-input value is read 9.5 ns after the tone ends.
+
+The post script and the rows are unchanged. rf_time_ns reads 40 ns.
