@@ -15,29 +15,29 @@ Iref  0 iref      {iref}
 * ----------------------------------------------------------------------------
 * Register sequence
 * ----------------------------------------------------------------------------
-* Code k is read against the base time B = 18 + 23 k ns. Its sload edge is
+* Code k is read against the base time B = 31 + 24 k ns. Its sload edge is
 * at B, except code 0, whose load at 8 ns also raises det_en and so gets
-* 10 ns more to settle. The five bits of a load (force, det_en, code MSB
+* 23 ns more to settle. The five bits of a load (force, det_en, code MSB
 * first) are clocked in on sclk edges 5.5 to 1.5 ns before its sload edge,
 * while the tone is off. The 1 ns clock is gated only while it is low.
 Vrst  rstd  0 pwl(0 0 2n 0 2.1n {vdd_logic})
 Vfree free  0 pulse(0 {vdd_logic} 0.5n 0.05n 0.05n 0.45n 1n)
-Vbrst burst 0 pwl(0 0 2.1n 0 2.15n 1 7.1n 1 7.15n 0 35.1n 0 35.15n 1 40.1n 1 40.15n 0
-+ 58.1n 0 58.15n 1 63.1n 1 63.15n 0 81.1n 0 81.15n 1 86.1n 1 86.15n 0 104.1n 0 104.15n 1
-+ 109.1n 1 109.15n 0 127.1n 0 127.15n 1 132.1n 1 132.15n 0 150.1n 0 150.15n 1 155.1n 1
-+ 155.15n 0 173.1n 0 173.15n 1 178.1n 1 178.15n 0)
+Vbrst burst 0 pwl(0 0 2.1n 0 2.15n 1 7.1n 1 7.15n 0 49.1n 0 49.15n 1 54.1n 1 54.15n 0
++ 73.1n 0 73.15n 1 78.1n 1 78.15n 0 97.1n 0 97.15n 1 102.1n 1 102.15n 0 121.1n 0 121.15n 1
++ 126.1n 1 126.15n 0 145.1n 0 145.15n 1 150.1n 1 150.15n 0 169.1n 0 169.15n 1 174.1n 1
++ 174.15n 0 193.1n 0 193.15n 1 198.1n 1 198.15n 0)
 Bclk  clkd  0 v = v(free)*v(burst)
 Vld   loadd 0 pwl(0 0 8n 0 8.05n {vdd_logic} 9n {vdd_logic} 9.05n 0
-+ 41n 0 41.05n {vdd_logic} 42n {vdd_logic} 42.05n 0 64n 0 64.05n {vdd_logic} 65n {vdd_logic} 65.05n 0
-+ 87n 0 87.05n {vdd_logic} 88n {vdd_logic} 88.05n 0 110n 0 110.05n {vdd_logic} 111n {vdd_logic} 111.05n 0
-+ 133n 0 133.05n {vdd_logic} 134n {vdd_logic} 134.05n 0 156n 0 156.05n {vdd_logic} 157n {vdd_logic} 157.05n 0
-+ 179n 0 179.05n {vdd_logic} 180n {vdd_logic} 180.05n 0)
++ 55n 0 55.05n {vdd_logic} 56n {vdd_logic} 56.05n 0 79n 0 79.05n {vdd_logic} 80n {vdd_logic} 80.05n 0
++ 103n 0 103.05n {vdd_logic} 104n {vdd_logic} 104.05n 0 127n 0 127.05n {vdd_logic} 128n {vdd_logic} 128.05n 0
++ 151n 0 151.05n {vdd_logic} 152n {vdd_logic} 152.05n 0 175n 0 175.05n {vdd_logic} 176n {vdd_logic} 176.05n 0
++ 199n 0 199.05n {vdd_logic} 200n {vdd_logic} 200.05n 0)
 * bit i of a load is held from i - 6 to i - 5 ns about its sload edge
-Vdat  datad 0 pwl(0 0 2n 0 2.05n 1 4n 1 4.05n 0 35n 0 35.05n 1 37n 1 37.05n 0 39n 0
-+ 39.05n 1 40n 1 40.05n 0 58n 0 58.05n 1 60n 1 60.05n 0 61n 0 61.05n 1 62n 1 62.05n 0
-+ 81n 0 81.05n 1 83n 1 83.05n 0 84n 0 84.05n 1 86n 1 86.05n 0 104n 0 104.05n 1 107n 1
-+ 107.05n 0 127n 0 127.05n 1 130n 1 130.05n 0 131n 0 131.05n 1 132n 1 132.05n 0
-+ 150n 0 150.05n 1 154n 1 154.05n 0 173n 0 173.05n 1 178n 1 178.05n 0)
+Vdat  datad 0 pwl(0 0 2n 0 2.05n 1 4n 1 4.05n 0 49n 0 49.05n 1 51n 1 51.05n 0 53n 0
++ 53.05n 1 54n 1 54.05n 0 73n 0 73.05n 1 75n 1 75.05n 0 76n 0 76.05n 1 77n 1 77.05n 0
++ 97n 0 97.05n 1 99n 1 99.05n 0 100n 0 100.05n 1 102n 1 102.05n 0 121n 0 121.05n 1
++ 124n 1 124.05n 0 145n 0 145.05n 1 148n 1 148.05n 0 149n 0 149.05n 1 150n 1 150.05n 0
++ 169n 0 169.05n 1 173n 1 173.05n 0 193n 0 193.05n 1 198n 1 198.05n 0)
 Bdat  datab 0 v = {vdd_logic}*v(datad)
 Rrst  rstd  rst_n 100
 Rclk  clkd  sclk  100
@@ -48,17 +48,17 @@ Rc1   code_in1 0 100
 Rc2   code_in2 0 100
 
 * ----------------------------------------------------------------------------
-* Tone, on from B + 7.5 to B + 12.5 ns
+* Tone, on from B + 7.5 to B + 13.5 ns
 * ----------------------------------------------------------------------------
 * The zero-input value is read from B + 7 to B + 7.5 ns, once the code
-* change has settled, and again from B + 22 to B + 22.5 ns, and the tone
-* from B + 12 to B + 12.5 ns, so that a slow drift of the zero-input value
+* change has settled, and again from B + 23 to B + 23.5 ns, and the tone
+* from B + 13 to B + 13.5 ns, so that a slow drift of the zero-input value
 * cancels in their mean. The same readings 1 ns earlier show how far each
 * one still moves.
-Vgate gate 0 pwl(0 0 25.5n 0 25.55n 1 30.5n 1 30.55n 0 48.5n 0 48.55n 1 53.5n 1 53.55n 0
-+ 71.5n 0 71.55n 1 76.5n 1 76.55n 0 94.5n 0 94.55n 1 99.5n 1 99.55n 0 117.5n 0 117.55n 1
-+ 122.5n 1 122.55n 0 140.5n 0 140.55n 1 145.5n 1 145.55n 0 163.5n 0 163.55n 1 168.5n 1
-+ 168.55n 0 186.5n 0 186.55n 1 191.5n 1 191.55n 0)
+Vgate gate 0 pwl(0 0 38.5n 0 38.55n 1 44.5n 1 44.55n 0 62.5n 0 62.55n 1 68.5n 1 68.55n 0
++ 86.5n 0 86.55n 1 92.5n 1 92.55n 0 110.5n 0 110.55n 1 116.5n 1 116.55n 0 134.5n 0
++ 134.55n 1 140.5n 1 140.55n 0 158.5n 0 158.55n 1 164.5n 1 164.55n 0 182.5n 0 182.55n 1
++ 188.5n 1 188.55n 0 206.5n 0 206.55n 1 212.5n 1 212.55n 0)
 Bsp   sp 0 v = {emf/2}*sin(2*pi*14e9*time)*v(gate)
 Bsn   sn 0 v = {-emf/2}*sin(2*pi*14e9*time)*v(gate)
 Rp1   sp rf_inp 50
@@ -90,23 +90,23 @@ quit
 
 save v(det_out) v(gate)
 option method=trap
-tran 10p 201.5n 0 100p
+tran 10p 222.5n 0 100p
 wrdata det_out.txt v(det_out)
 
 foreach code 0 1 2 3 4 5 6 7
-  let base = 18e-9 + 23e-9*$code
+  let base = 31e-9 + 24e-9*$code
   let z1 = base + 6e-9
   let z2 = base + 6.5e-9
   let z3 = base + 7e-9
   let z4 = base + 7.5e-9
-  let t1 = base + 11e-9
-  let t2 = base + 11.5e-9
-  let t3 = base + 12e-9
-  let t4 = base + 12.5e-9
-  let a1 = base + 21e-9
-  let a2 = base + 21.5e-9
-  let a3 = base + 22e-9
-  let a4 = base + 22.5e-9
+  let t1 = base + 12e-9
+  let t2 = base + 12.5e-9
+  let t3 = base + 13e-9
+  let t4 = base + 13.5e-9
+  let a1 = base + 22e-9
+  let a2 = base + 22.5e-9
+  let a3 = base + 23e-9
+  let a4 = base + 23.5e-9
   * a failed meas keeps its old value, so an absurd one is set first
   let ze{$code} = 1e3
   let zr{$code} = 1e3
@@ -122,7 +122,7 @@ foreach code 0 1 2 3 4 5 6 7
   meas tran ar{$code} avg v(det_out) from=$&a3 to=$&a4
 end
 let rf_on = 1e3
-meas tran rf_on integ v(gate) from=0 to=201.5n
+meas tran rf_on integ v(gate) from=0 to=222.5n
 
 * the readings go to a plot of their own, where wrdata pairs each with zero
 setplot new

@@ -241,10 +241,10 @@ C {lab_pin.sym} 1780 600 0 0 {name=l150 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1820 630 0 1 {name=l151 sig_type=std_logic lab=c4}
 C {lab_pin.sym} 1820 600 0 1 {name=l152 sig_type=std_logic lab=vss}
 T {clamp, conducts on fast rises} 1870 640 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/rppd.sym} 1800 800 0 0 {name=R4 w=1e-06 l=7.7e-06 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1800 800 0 0 {name=R4 w=1e-06 l=1e-05 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 770 0 0 {name=l153 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1800 830 0 0 {name=l154 sig_type=std_logic lab=c4}
-T {2 kohm senses the follower current} 1870 840 0 0 0.2 0.2 {layer=8}
+T {2.6 kohm, c4 0.57 V under vdd keeps Q4 under 1.45 V cold} 1870 840 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/npn13G2.sym} 1800 1000 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1820 970 0 1 {name=l155 sig_type=std_logic lab=c4}
 C {lab_pin.sym} 1780 1000 0 0 {name=l156 sig_type=std_logic lab=ld}
@@ -269,7 +269,7 @@ C {lab_pin.sym} 2080 0 0 0 {name=l168 sig_type=std_logic lab=n7}
 C {lab_pin.sym} 2120 30 0 1 {name=l169 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2120 0 0 1 {name=l170 sig_type=std_logic lab=vss}
 T {pull-down, 4 times the sense current} 2170 40 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/rppd.sym} 2100 200 0 0 {name=R4X w=1e-06 l=4.23e-05 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2100 200 0 0 {name=R4X w=1e-06 l=5.5e-05 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2100 170 0 0 {name=l171 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2100 230 0 0 {name=l172 sig_type=std_logic lab=c4x}
 T {5.5 times R4 sets the rest current} 2170 240 0 0 0.2 0.2 {layer=8}
