@@ -398,4 +398,190 @@ what the readings showed at typical:
   every code leaves the cut unchanged and lowers the lowest reading.
 * The second zero-input value is read 9.5 ns after the tone ends.
 
-The post script and the rows are unchanged. rf_time_ns reads 40 ns.
+The post script and the rows are unchanged. That run took 5 min 50 s at
+typical. At slow_hot and slow_cold it missed two rows, which notes 21 and 22
+record, and it now runs 222.5 ns with 6 ns of tone a code (rf_time_ns 48 ns).
+
+21 Follower over 1.5 V at slow_cold
+-----------------------------------
+
+The first test-mode run to finish at slow_cold read 1.510 V on Q4
+(``signoff sim signoff/licwave.toml testmode --corner slow_cold``, schematic,
+2026-12-20). There det_out rests lowest (about 0.45 V), so Q4 already sits
+at 1.37 V with no tone, and when a tone stops the follower's current falls
+and c4 rises toward c4x while the sense loop pulls det_out down. The
+det_step.sp deck, run by hand in ngspice on the detector alone with the
+slow_cold models, shows the same peak, 1.521 V at 2.6 ns after the tone
+ends. R4 and R4X were raised together by 30 % (10 um and
+55 um), which keeps the rest current at 220 uA and puts c4 and c4x 0.57 V
+under vdd in place of 0.44 V. In the same hand runs the peak falls to
+1.435 V at slow_cold, 1.314 V at typical, 1.332 V at slow_hot and 1.297 V at
+fast_cold. A raise of 18 % gave 1.469 V at slow_cold.
+
+22 Enable not settled for code 0 at slow_hot
+--------------------------------------------
+
+With code 0 read 17 ns after det_en rises, det_low_mv read 1.505 mV at
+slow_hot against 2 mV (same run as note 20, slow_hot). det_out rests 27 mV
+lower enabled than disabled at slow_hot and was still falling 1.1 mV a
+nanosecond when the zero-input value was read, so the two zero-input values
+of code 0 differed by 1.4 mV. det_out is within 0.1 mV of its final value
+27 ns after the enable, so code 0 is now read 30 ns after it. In det_step.sp
+at slow_hot the reading is only 92 to 95 % complete 5 ns after the tone
+starts (the same hand runs), so the tone now runs 6 ns a code.
+
+23 Present figures
+------------------
+
+The figures below come from the schematic on 2026-12-20, each from
+``signoff sim signoff/licwave.toml BENCH --corner CORNER -j 1 --samples 0``
+on the committed decks. Each run had one thread, with a second run on
+another core beside it. The greatest VCE is over every HBT of the channel
+for the whole run.
+
+.. list-table:: testmode.sp, -35 dBm at 14 GHz, rf_time_ns 48
+   :header-rows: 1
+
+   * - Corner
+     - Least cut (%)
+     - Lowest code (mV)
+     - Top code (mV)
+     - Greatest VCE (V)
+     - Wall time (s)
+   * - typical
+     - 39.0
+     - 5.04
+     - 226.3
+     - 1.310 (Q4)
+     - 433
+   * - slow_cold
+     - 38.9
+     - 4.38
+     - 229.0
+     - 1.426 (Q4)
+     - 386
+   * - slow_hot
+     - 40.7
+     - 2.34
+     - 113.0
+     - 1.319 (Q4)
+     - 413
+   * - fast_cold
+     - 39.1
+     - 5.91
+     - 312.3
+     - 1.431 (bias_mirror QC2)
+     - 428
+
+Over the last nanosecond of the tone the readings moved less than 1.7 % at
+typical, 2.1 % at slow_cold and 0.6 % at fast_cold, and 2.3 to 5.0 % at
+slow_hot, where they therefore read a few percent low. The zero-input values
+moved less than 0.2 mV over the nanosecond before they were read.
+
+det_step.sp gives the overshoot and the time to come within 1 % of the top
+code's reading at typical levels, and the follower's greatest VCE over the
+enable and over the two steps.
+
+.. list-table:: det_step.sp
+   :header-rows: 1
+
+   * - Corner
+     - Step (mV)
+     - Overshoot (%)
+     - Rise (ns)
+     - Fall (ns)
+     - enable_vce_v (V)
+     - step_vce_v (V)
+   * - typical
+     - 200.7
+     - 0.64
+     - 4.8
+     - 6.2
+     - 1.159
+     - 1.314
+   * - slow_cold
+     - 150.9
+     - 2.07
+     - 4.2
+     - 5.9
+     - 1.320
+     - 1.435
+   * - slow_hot
+     - 193.5
+     - 0.96
+     - 7.4
+     - 8.2
+     - 1.190
+     - 1.332
+   * - fast_cold
+     - 136.7
+     - 2.29
+     - 3.1
+     - 3.9
+     - 1.159
+     - 1.297
+
+The channel bench runs from power-up. The settling times are those of note
+19, the latest of iref and the two tail currents being bias_settle_ns. The
+channel runs at typical and slow_cold came before R4 and R4X were raised
+(note 21), which touches only the follower.
+
+.. list-table:: channel.sp, -40 dBm at 14 GHz
+   :header-rows: 1
+
+   * - Corner
+     - Top-code gain (dB)
+     - Range (dB)
+     - iref (ns)
+     - First tail (ns)
+     - Second tail (ns)
+     - vb1 (ns)
+     - Wall time (s)
+   * - typical
+     - 22.21
+     - 16.79
+     - 2.6
+     - 26.5
+     - 19.8
+     - 36.7
+     - 240
+   * - slow_cold
+     - 23.29
+     - 16.76
+     - 4.1
+     - 30.5
+     - 19.7
+     - 37.6
+     - 250
+   * - slow_hot
+     - 19.03
+     - 16.79
+     - 4.5
+     - 33.2
+     - 20.0
+     - 37.4
+     - 255
+   * - fast_cold
+     - 25.33
+     - 16.77
+     - 1.5
+     - 21.1
+     - 19.4
+     - 35.4
+     - 280
+
+The dc bench's hot pass (2.75 V, 85 C) gives the greatest VCE of the run
+and the detector's own greatest, both on the disabled pair at code 7.
+
+.. list-table:: dc.sp
+   :header-rows: 1
+
+   * - Corner
+     - vce_max_v (V)
+     - Detector (V)
+   * - typical
+     - 1.4172 (gain-stage input pair)
+     - 1.3793 (Q1, Q2)
+   * - fast_cold
+     - 1.4499 (gain-stage input pair)
+     - 1.4427 (Q1, Q2)
