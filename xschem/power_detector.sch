@@ -99,7 +99,7 @@ T {about 80 uA, so the disabled pair stays under 1.45 V} 670 840 0 0 0.2 0.2 {la
 C {sg13g2_pr/rppd.sym} 600 1000 0 0 {name=RKA w=5e-07 l=2.2e-06 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 970 0 0 {name=l57 sig_type=std_logic lab=eka}
 C {lab_pin.sym} 600 1030 0 0 {name=l58 sig_type=std_logic lab=vss}
-T {1.1 kohm, the bleed's 3.4 um less the VBE step} 670 1040 0 0 0.2 0.2 {layer=8}
+T {1.1 kohm, about 80 uA from vmf} 670 1040 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/npn13G2.sym} 600 1200 0 0 {name=QKB model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 620 1170 0 1 {name=l59 sig_type=std_logic lab=cr}
 C {lab_pin.sym} 580 1200 0 0 {name=l60 sig_type=std_logic lab=vmf}
