@@ -582,6 +582,15 @@ and the detector's own greatest, both on the disabled pair at code 7.
    * - typical
      - 1.4172 (gain-stage input pair)
      - 1.3793 (Q1, Q2)
+   * - slow_cold
+     - 1.4031 (gain-stage input pair)
+     - 1.3142 (Q1, Q2)
+   * - slow_hot
+     - 1.4031 (gain-stage input pair)
+     - 1.3142 (Q1, Q2)
    * - fast_cold
      - 1.4499 (gain-stage input pair)
      - 1.4427 (Q1, Q2)
+
+The power bench at typical reads 38.81 mW against 60 mW. The local
+reference, the larger keep-alive sinks and the follower add to it.
