@@ -593,4 +593,4 @@ and the detector's own greatest, both on the disabled pair at code 7.
      - 1.4427 (Q1, Q2)
 
 The power bench at typical reads 38.81 mW against 60 mW. The local
-reference, the larger keep-alive sinks and the follower add to it.
+reference and the larger keep-alive sinks draw about 0.35 mA of it.
