@@ -283,9 +283,9 @@ det_en is low), which note 18 replaces.
 --------------------------------------------------------
 
 With RGD and MGD in place, testmode.vce_max_v read 1.506 V at typical on the
-follower Q4 (c4 to fe), against 1.408 V before. A run of the test-mode
-register sequence without the tone (schematic, typical, 2026-12-20) put the
-peak at 14.49 ns, 0.4 ns after the first sload edge raises det_en. The
+follower Q4 (c4 to fe), against 1.408 V before. A hand run in ngspice of
+the test-mode register sequence without the tone (schematic, typical,
+2026-12-20) put the peak at 14.49 ns, 0.4 ns after the first sload edge raises det_en. The
 cascode base gr then rises by 0.36 V in about 0.3 ns. Q3R charges the
 replica collectors straight from the load node, while the charge for the
 pair collectors reaches it only through the PMOS mirror, so ld dips 67 mV
@@ -379,12 +379,14 @@ The bench ran 300 ns with the tone on 10 ns a code and a 100 ps step limit.
 Of that, the tone costs most. With the tone's step held near 9 ps, the whole
 channel with the register takes about 5 s a nanosecond of tone on one thread
 at typical, and about 0.6 s a nanosecond without it, and about 85 % of each
-iteration is device evaluation (ngspice rusage of a 4 ns tone run, typical).
+iteration is device evaluation (rusage of a 4 ns tone run by hand in
+ngspice, typical).
 A fixed 9 ps step limit needed a quarter fewer iterations than the dummy RC
 but holds for the whole run, so the RC stays.
 
-The bench now runs 201.5 ns with KLU as the linear solver, which took 30 s
-for the first 40 ns against 46 s with the default solver. The register
+The bench now runs with KLU as the linear solver, which took 30 s for the
+first 40 ns of the sequence against 46 s with the default solver (hand
+runs). The first cut ran 201.5 ns. The register
 shifts on a 1 ns clock during the fall after each tone. The windows follow
 what the readings showed at typical:
 
