@@ -285,8 +285,8 @@ det_en is low), which note 18 replaces.
 With RGD and MGD in place, testmode.vce_max_v read 1.506 V at typical on the
 follower Q4 (c4 to fe), against 1.408 V before. A hand run in ngspice of
 the test-mode register sequence without the tone (schematic, typical,
-2026-12-20) put the peak at 14.49 ns, 0.4 ns after the first sload edge raises det_en. The
-cascode base gr then rises by 0.36 V in about 0.3 ns. Q3R charges the
+2026-12-20) put the peak at 14.49 ns, 0.4 ns after the first sload edge
+raises det_en. The cascode base gr then rises by 0.36 V in about 0.3 ns. Q3R charges the
 replica collectors straight from the load node, while the charge for the
 pair collectors reaches it only through the PMOS mirror, so ld dips 67 mV
 within 0.2 ns. The 10 pF pin holds fe, the follower current collapses and
@@ -299,7 +299,7 @@ into a device on the same collector and emitter nodes, with the pair's and
 that device's bases each pulled 300 mV down by switched resistors. Base
 lines moved by separate switches cannot hand the current over cleanly,
 because the sum of two exponentials dips deeply at their crossing. The same
-trace showed ga rising 0.43 V and ld falling 0.56 V, and Q4 reached 1.67 V.
+trace showed ga rising 0.23 V and ld falling 0.56 V, and Q4 reached 1.67 V.
 
 The pull-down is gone, and the cascode base no longer moves with det_en.
 The disabled pair's voltage is lowered instead by more current in the
