@@ -6,7 +6,7 @@ S {}
 E {}
 T {power_detector.sch   squaring detector with replica and follower} -400 -600 0 0 0.5 0.5 {}
 C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=RMF w=5e-07 l=1.93e-05 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=vmir}
+C {lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=vloc}
 C {lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=vmf}
 T {10 kohm and CMF hold vmf over 80 ns} 70 40 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/cap_cmim.sym} 0 200 0 0 {name=CMF model=cap_cmim w=7.5e-05 l=7.5e-05 m=1 spiceprefix=X}
@@ -95,19 +95,21 @@ C {lab_pin.sym} 620 770 0 1 {name=l53 sig_type=std_logic lab=cj}
 C {lab_pin.sym} 580 800 0 0 {name=l54 sig_type=std_logic lab=vmf}
 C {lab_pin.sym} 620 830 0 1 {name=l55 sig_type=std_logic lab=eka}
 C {lab_pin.sym} 620 800 0 1 {name=l56 sig_type=std_logic lab=vss}
-T {7 uA keeps cj defined when disabled} 670 840 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/rppd.sym} 600 1000 0 0 {name=RKA w=5e-07 l=3.8e-05 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {about 80 uA, so the disabled pair stays under 1.45 V} 670 840 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/rppd.sym} 600 1000 0 0 {name=RKA w=5e-07 l=2.2e-06 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 970 0 0 {name=l57 sig_type=std_logic lab=eka}
 C {lab_pin.sym} 600 1030 0 0 {name=l58 sig_type=std_logic lab=vss}
+T {1.1 kohm, about 80 uA from vmf} 670 1040 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/npn13G2.sym} 600 1200 0 0 {name=QKB model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 620 1170 0 1 {name=l59 sig_type=std_logic lab=cr}
 C {lab_pin.sym} 580 1200 0 0 {name=l60 sig_type=std_logic lab=vmf}
 C {lab_pin.sym} 620 1230 0 1 {name=l61 sig_type=std_logic lab=ekb}
 C {lab_pin.sym} 620 1200 0 1 {name=l62 sig_type=std_logic lab=vss}
 T {copy of QKA} 670 1240 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/rppd.sym} 600 1400 0 0 {name=RKB w=5e-07 l=3.8e-05 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 1400 0 0 {name=RKB w=5e-07 l=2.2e-06 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 1370 0 0 {name=l63 sig_type=std_logic lab=ekb}
 C {lab_pin.sym} 600 1430 0 0 {name=l64 sig_type=std_logic lab=vss}
+T {copy of RKA} 670 1440 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/npn13G2.sym} 900 0 0 0 {name=QBL model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 920 -30 0 1 {name=l65 sig_type=std_logic lab=cr}
 C {lab_pin.sym} 880 0 0 0 {name=l66 sig_type=std_logic lab=vmf}
@@ -142,15 +144,6 @@ C {sg13g2_pr/rppd.sym} 900 1200 0 0 {name=RG w=5e-07 l=0.00015 model=rppd body=v
 C {lab_pin.sym} 900 1170 0 0 {name=l85 sig_type=std_logic lab=gr}
 C {lab_pin.sym} 900 1230 0 0 {name=l86 sig_type=std_logic lab=gg}
 T {drops 0.6 V, QG under 1.5 V} 970 1240 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/rppd.sym} 600 1200 0 0 {name=RGD w=5e-07 l=1.93e-05 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 600 1170 0 0 {name=l301 sig_type=std_logic lab=gr}
-C {lab_pin.sym} 600 1230 0 0 {name=l302 sig_type=std_logic lab=gd}
-T {disabled: 10 kohm lowers gr, pair under 1.5 V} 670 1240 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 1400 0 0 {name=MGD w=4e-06 l=5e-07 ng=1 m="1 as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06" model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 1370 0 1 {name=l303 sig_type=std_logic lab=gd}
-C {lab_pin.sym} 580 1400 0 0 {name=l304 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 620 1430 0 1 {name=l305 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 620 1400 0 1 {name=l306 sig_type=std_logic lab=vss}
 C {sg13g2_pr/npn13G2.sym} 900 1400 0 0 {name=QG model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 920 1370 0 1 {name=l87 sig_type=std_logic lab=gg}
 C {lab_pin.sym} 880 1400 0 0 {name=l88 sig_type=std_logic lab=vmf}
@@ -248,10 +241,10 @@ C {lab_pin.sym} 1780 600 0 0 {name=l150 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1820 630 0 1 {name=l151 sig_type=std_logic lab=c4}
 C {lab_pin.sym} 1820 600 0 1 {name=l152 sig_type=std_logic lab=vss}
 T {clamp, conducts on fast rises} 1870 640 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/rppd.sym} 1800 800 0 0 {name=R4 w=1e-06 l=7.7e-06 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1800 800 0 0 {name=R4 w=1e-06 l=1e-05 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 770 0 0 {name=l153 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1800 830 0 0 {name=l154 sig_type=std_logic lab=c4}
-T {2 kohm senses the follower current} 1870 840 0 0 0.2 0.2 {layer=8}
+T {2.6 kohm, c4 0.57 V under vdd keeps Q4 under 1.45 V cold} 1870 840 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/npn13G2.sym} 1800 1000 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1820 970 0 1 {name=l155 sig_type=std_logic lab=c4}
 C {lab_pin.sym} 1780 1000 0 0 {name=l156 sig_type=std_logic lab=ld}
@@ -276,7 +269,7 @@ C {lab_pin.sym} 2080 0 0 0 {name=l168 sig_type=std_logic lab=n7}
 C {lab_pin.sym} 2120 30 0 1 {name=l169 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2120 0 0 1 {name=l170 sig_type=std_logic lab=vss}
 T {pull-down, 4 times the sense current} 2170 40 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/rppd.sym} 2100 200 0 0 {name=R4X w=1e-06 l=4.23e-05 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2100 200 0 0 {name=R4X w=1e-06 l=5.5e-05 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2100 170 0 0 {name=l171 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2100 230 0 0 {name=l172 sig_type=std_logic lab=c4x}
 T {5.5 times R4 sets the rest current} 2170 240 0 0 0.2 0.2 {layer=8}
@@ -311,6 +304,46 @@ C {sg13g2_pr/cap_cmim.sym} 2100 1400 0 0 {name=CF model=cap_cmim w=1e-05 l=1e-05
 C {lab_pin.sym} 2100 1370 0 0 {name=l191 sig_type=std_logic lab=det_out}
 C {lab_pin.sym} 2100 1430 0 0 {name=l192 sig_type=std_logic lab=vss}
 T {150 fF} 2170 1440 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/npn13G2.sym} 2400 0 0 0 {name=QF model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 2420 -30 0 1 {name=l201 sig_type=std_logic lab=fc}
+C {lab_pin.sym} 2380 0 0 0 {name=l202 sig_type=std_logic lab=vmir}
+C {lab_pin.sym} 2420 30 0 1 {name=l203 sig_type=std_logic lab=fq}
+C {lab_pin.sym} 2420 0 0 1 {name=l204 sig_type=std_logic lab=vss}
+T {copy of the reference diode, 100 uA} 2470 40 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/rppd.sym} 2400 200 0 0 {name=RFE w=1e-06 l=3e-06 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2400 170 0 0 {name=l205 sig_type=std_logic lab=fq}
+C {lab_pin.sym} 2400 230 0 0 {name=l206 sig_type=std_logic lab=vss}
+T {as the reference diode's emitter resistor} 2470 240 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/rppd.sym} 2400 400 0 0 {name=RPF w=5e-07 l=5.8e-06 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2400 370 0 0 {name=l207 sig_type=std_logic lab=pf}
+C {lab_pin.sym} 2400 430 0 0 {name=l208 sig_type=std_logic lab=fc}
+T {3 kohm keeps QF under 1.5 V} 2470 440 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 600 0 0 {name=MPF w=1e-05 l=5e-07 ng=2 m="1 as=3.4e-12 ad=1.7e-12 ps=2.14e-05 pd=1.07e-05" model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 570 0 1 {name=l209 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2380 600 0 0 {name=l210 sig_type=std_logic lab=pf}
+C {lab_pin.sym} 2420 630 0 1 {name=l211 sig_type=std_logic lab=pf}
+C {lab_pin.sym} 2420 600 0 1 {name=l212 sig_type=std_logic lab=vdd}
+T {as MPA, VSG near 1 V at 100 uA} 2470 640 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 800 0 0 {name=MPF2 w=1e-05 l=5e-07 ng=2 m="1 as=3.4e-12 ad=1.7e-12 ps=2.14e-05 pd=1.07e-05" model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 770 0 1 {name=l213 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2380 800 0 0 {name=l214 sig_type=std_logic lab=pf}
+C {lab_pin.sym} 2420 830 0 1 {name=l215 sig_type=std_logic lab=pg}
+C {lab_pin.sym} 2420 800 0 1 {name=l216 sig_type=std_logic lab=vdd}
+T {copy of MPF} 2470 840 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/rppd.sym} 2400 1000 0 0 {name=RPF2 w=5e-07 l=5.8e-06 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2400 970 0 0 {name=l217 sig_type=std_logic lab=pg}
+C {lab_pin.sym} 2400 1030 0 0 {name=l218 sig_type=std_logic lab=vloc}
+T {copy of RPF, matches the two drain voltages} 2470 1040 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/npn13G2.sym} 2400 1200 0 0 {name=QFD model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 2420 1170 0 1 {name=l219 sig_type=std_logic lab=vloc}
+C {lab_pin.sym} 2380 1200 0 0 {name=l220 sig_type=std_logic lab=vloc}
+C {lab_pin.sym} 2420 1230 0 1 {name=l221 sig_type=std_logic lab=fd}
+C {lab_pin.sym} 2420 1200 0 1 {name=l222 sig_type=std_logic lab=vss}
+T {local diode, CMF charges from it and not from iref} 2470 1240 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/rppd.sym} 2400 1400 0 0 {name=RFD w=1e-06 l=3e-06 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2400 1370 0 0 {name=l223 sig_type=std_logic lab=fd}
+C {lab_pin.sym} 2400 1430 0 0 {name=l224 sig_type=std_logic lab=vss}
+T {copy of RFE} 2470 1440 0 0 0.2 0.2 {layer=8}
 C {parax_cap.sym} 2700 10 0 0 {name=CWMC gnd=vss value=2f m=1}
 C {lab_pin.sym} 2700 0 0 0 {name=l193 sig_type=std_logic lab=mcm}
 C {parax_cap.sym} 2800 10 0 0 {name=CWIP gnd=vss value=2f m=1}

@@ -10,7 +10,7 @@ pair current. The replica's bases take the output's common mode from a
 moves both pairs alike. A follower with a current-sense pull-down drives the
 pin. Notes
 1 to 7 record the first detector, whose reading was a fall of det_out. Notes
-8 to 14 record the present one. Figures come from the schematic netlist in
+8 to 20 record the present one. Figures come from the schematic netlist in
 ngspice.
 
 1 Class-A follower could not pull 10 pF down
@@ -167,8 +167,8 @@ came from the same kind of run and were low in the same way. With a 200 ps
 step limit outside the tone the trapezoid stopped at slow_hot with a time
 step too small at 35.6 ns, so the limit is 100 ps.
 
-15 Present figures
-------------------
+15 Figures before notes 18 to 20
+--------------------------------
 
 The figures below come from the schematic on 2026-12-20, each by
 ``signoff sim signoff/licwave.toml BENCH --corner CORNER``. The testmode
@@ -266,7 +266,7 @@ bias vb1 stood at 0.77 V instead of about 1.3 V at 25 ns, and the top-code
 gain read -0.88 dB. The channel bench now starts from the operating point
 with the supplies on. The bias still needs about 100 ns to settle after
 power-up, which is open: the filter needs a reference of its own that does
-not draw on iref.
+not draw on iref. Note 19 gives it one.
 
 17 Disabled pair at 2.75 V and 85 C
 -----------------------------------
@@ -275,5 +275,324 @@ With det_en low the squaring pair carries no current, so its emitters rest at
 vss while its collectors sit one VBE under the cascode base, which is one VSG
 of a PMOS diode under vdd. The dc bench's hot pass (2.75 V, 85 C, ff) reads
 1.515 V collector to emitter on both pair devices with det_en low at every
-code (extracted core, 2026-12-20), over the 1.5 V limit. The disabled cascode
-base has to come down by some 50 mV, which is open.
+code (extracted core, 2026-12-20), over the 1.5 V limit. The first answer
+was a pull-down on the cascode base (RGD, 10 kohm, switched by MGD while
+det_en is low), which note 18 replaces.
+
+18 Cascode-base pull-down cut the follower off at enable
+--------------------------------------------------------
+
+With RGD and MGD in place, testmode.vce_max_v read 1.506 V at typical on the
+follower Q4 (c4 to fe), against 1.408 V before. A hand run in ngspice of
+the test-mode register sequence without the tone (schematic, typical,
+2026-12-20) put the peak at 14.49 ns, 0.4 ns after the first sload edge
+raises det_en. The cascode base gr then rises by 0.36 V in about 0.3 ns. Q3R charges the
+replica collectors straight from the load node, while the charge for the
+pair collectors reaches it only through the PMOS mirror, so ld dips 67 mV
+within 0.2 ns. The 10 pF pin holds fe, the follower current collapses and
+c4 rises from 2.01 V to 2.27 V through R4, which puts 1.50 V across Q4. The
+follower's collector clamp and the sense pull-down played no part, and the
+code and the tone did not matter.
+
+A second attempt kept the pair biased while disabled and steered its current
+into a device on the same collector and emitter nodes, with the pair's and
+that device's bases each pulled 300 mV down by switched resistors. Base
+lines moved by separate switches cannot hand the current over cleanly,
+because the sum of two exponentials dips deeply at their crossing. The same
+trace showed ga rising 0.23 V and ld falling 0.56 V, and Q4 reached 1.67 V.
+
+The pull-down is gone, and the cascode base no longer moves with det_en.
+The disabled pair's voltage is lowered instead by more current in the
+keep-alive sinks QKA and QKB (RKA and RKB 2.2 um long, about 80 uA each in
+place of 7 uA), which raises the VBE of Q3 in both states. QKB draws from the
+load node what QKA adds through the mirror, so the rest drop does not
+change. det_step.sp now raises det_en at 2 ns and prints the follower's
+greatest VCE over the enable (enable_vce_v) and over the tone steps
+(step_vce_v).
+
+.. list-table:: signoff sim of det_step, schematic, 2026-12-20
+   :header-rows: 1
+
+   * - Detector
+     - Corner
+     - enable_vce_v (V)
+     - step_vce_v (V)
+     - step_mv
+   * - with RGD and MGD
+     - typical
+     - 1.516
+     - 1.398
+     - 227.8
+   * - with 80 uA keep-alive sinks
+     - typical
+     - 1.276
+     - 1.407
+     - 200.1
+   * - with 80 uA keep-alive sinks
+     - slow_hot
+     - 1.317
+     - 1.434
+     - 194.5
+   * - with 80 uA keep-alive sinks
+     - fast_cold
+     - 1.262
+     - 1.378
+     - 134.9
+
+The top step reads about 12 % less with the larger keep-alive current, which
+the cut does not see but the lowest code does. In the dc bench at fast_cold
+(``signoff sim signoff/licwave.toml dc --corner fast_cold``, 2026-12-20) the
+disabled pair reads 1.4445 V in the hot pass at code 7, and the greatest VCE
+of the run, 1.4505 V, is on the gain stage's input pair (xvga xqip).
+
+19 Mirror filter fed from its own diode
+---------------------------------------
+
+RMF and CMF now hang on a local diode (QFD with RFD, as the reference diode
+QM with RM) that a copy of the reference (QF with RFE, base on vmir) feeds
+through a 1:1 PMOS mirror (MPF, MPF2). iref then carries only the base
+current of QF. Both mirror branches hold a 3 kohm resistor (RPF, RPF2), which
+keeps QF under 1.5 V at 2.75 V and sets the two PMOS drains near the same
+voltage, so vloc stays within 2.3 mV of iref at every corner
+(operating point of the detector alone, 2026-12-20). The first try had
+5 kohm there, which left QF 0.36 V across at slow_cold, with its base-collector
+junction 0.5 V forward and vloc 3.4 mV under iref. The two branches draw
+about 0.2 mA more from vdd.
+
+channel.sp now ramps vdd, vdd_logic and iref from zero over 1 ns, runs with
+uic, and reads the top code at 39.4 to 40 ns and the lowest code at 47.4 to
+48 ns. The post script writes the time at which each bias node last left 1 %
+of its value over the top-code window. bias_settle_ns is the latest of iref
+and the two tails' emitter drops, which carry the tail currents. The run
+fails when a node starts inside its band, as it would from an operating
+point. At typical (``signoff sim signoff/licwave.toml channel --corner
+typical``, schematic, 2026-12-20) iref settles in 2.6 ns, the first-stage tail
+in 26.5 ns and the gain-stage tail in 19.8 ns. The input-stage base bias vb1
+still rises about 0.5 % a nanosecond at 40 ns (settle_ns_vb1 = 36.7 ns), with
+iref settled, so what holds it lies in bias_mirror or lna_stage and is open
+there. The top-code gain reads 22.21 dB and the range 16.79 dB.
+
+20 Test-mode run took 12 to 40 minutes a corner
+-----------------------------------------------
+
+The bench ran 300 ns with the tone on 10 ns a code and a 100 ps step limit.
+Of that, the tone costs most. With the tone's step held near 9 ps, the whole
+channel with the register takes about 5 s a nanosecond of tone on one thread
+at typical, and about 0.6 s a nanosecond without it, and about 85 % of each
+iteration is device evaluation (rusage of a 4 ns tone run by hand in
+ngspice, typical).
+A fixed 9 ps step limit needed a quarter fewer iterations than the dummy RC
+but holds for the whole run, so the RC stays.
+
+The bench now runs with KLU as the linear solver, which took 30 s for the
+first 40 ns of the sequence against 46 s with the default solver (hand
+runs). The first cut ran 201.5 ns. The register
+shifts on a 1 ns clock during the fall after each tone. The windows follow
+what the readings showed at typical:
+
+* A code change kicks det_out by up to 10 mV at code 7 and takes 7 to 8 ns to
+  come within 0.5 mV, without the tone. The zero-input value is read 7 ns
+  after the sload edge. With it read at 3.5 ns, code 7's value still moved
+  6.4 mV over the last nanosecond.
+* The tone runs 5 ns a code, 40 ns in all. det_out then lies within about
+  2 % of its final value. The top code moves 4.7 % and the others 1.4 to
+  3.4 % over the last nanosecond. A shortfall that is the same fraction at
+  every code leaves the cut unchanged and lowers the lowest reading.
+* The second zero-input value is read 9.5 ns after the tone ends.
+
+The post script and the rows are unchanged. That run took 5 min 50 s at
+typical. At slow_hot and slow_cold it missed two rows, which notes 21 and 22
+record, and it now runs 222.5 ns with 6 ns of tone a code (rf_time_ns 48 ns).
+
+21 Follower over 1.5 V at slow_cold
+-----------------------------------
+
+The first test-mode run to finish at slow_cold read 1.510 V on Q4
+(``signoff sim signoff/licwave.toml testmode --corner slow_cold``, schematic,
+2026-12-20). There det_out rests lowest (about 0.45 V), so Q4 already sits
+at 1.37 V with no tone, and when a tone stops the follower's current falls
+and c4 rises toward c4x while the sense loop pulls det_out down. The
+det_step.sp deck, run by hand in ngspice on the detector alone with the
+slow_cold models, shows the same peak, 1.521 V at 2.6 ns after the tone
+ends. R4 and R4X were raised together by 30 % (10 um and
+55 um), which keeps the rest current at 220 uA and puts c4 and c4x 0.57 V
+under vdd in place of 0.44 V. In the same hand runs the peak falls to
+1.435 V at slow_cold, 1.314 V at typical, 1.332 V at slow_hot and 1.297 V at
+fast_cold. A raise of 18 % gave 1.469 V at slow_cold.
+
+22 Enable not settled for code 0 at slow_hot
+--------------------------------------------
+
+With code 0 read 17 ns after det_en rises, det_low_mv read 1.505 mV at
+slow_hot against 2 mV (same run as note 20, slow_hot). det_out rests 27 mV
+lower enabled than disabled at slow_hot and was still falling 1.1 mV a
+nanosecond when the zero-input value was read, so the two zero-input values
+of code 0 differed by 1.4 mV. det_out is within 0.1 mV of its final value
+27 ns after the enable, so code 0 is now read 30 ns after it. In det_step.sp
+at slow_hot the reading is only 92 to 95 % complete 5 ns after the tone
+starts (the same hand runs), so the tone now runs 6 ns a code.
+
+23 Present figures
+------------------
+
+The figures below come from the schematic on 2026-12-20, each from
+``signoff sim signoff/licwave.toml BENCH --corner CORNER -j 1 --samples 0``
+on the committed decks. Each run had one thread, with a second run on
+another core beside it. The greatest VCE is over every HBT of the channel
+for the whole run.
+
+.. list-table:: testmode.sp, -35 dBm at 14 GHz, rf_time_ns 48
+   :header-rows: 1
+
+   * - Corner
+     - Least cut (%)
+     - Lowest code (mV)
+     - Top code (mV)
+     - Greatest VCE (V)
+     - Wall time (s)
+   * - typical
+     - 39.0
+     - 5.04
+     - 226.3
+     - 1.310 (Q4)
+     - 433
+   * - slow_cold
+     - 38.9
+     - 4.38
+     - 229.0
+     - 1.426 (Q4)
+     - 386
+   * - slow_hot
+     - 40.7
+     - 2.34
+     - 113.0
+     - 1.319 (Q4)
+     - 413
+   * - fast_cold
+     - 39.1
+     - 5.91
+     - 312.3
+     - 1.431 (bias_mirror QC2)
+     - 428
+
+Over the last nanosecond of the tone the readings moved less than 1.7 % at
+typical, 2.1 % at slow_cold and 0.6 % at fast_cold, and 2.3 to 5.0 % at
+slow_hot, where they therefore read a few percent low. The zero-input values
+moved less than 0.2 mV over the nanosecond before they were read.
+
+det_step.sp gives the overshoot and the time to come within 1 % of the top
+code's reading at typical levels, and the follower's greatest VCE over the
+enable and over the two steps.
+
+.. list-table:: det_step.sp
+   :header-rows: 1
+
+   * - Corner
+     - Step (mV)
+     - Overshoot (%)
+     - Rise (ns)
+     - Fall (ns)
+     - enable_vce_v (V)
+     - step_vce_v (V)
+   * - typical
+     - 200.7
+     - 0.64
+     - 4.8
+     - 6.2
+     - 1.159
+     - 1.314
+   * - slow_cold
+     - 150.9
+     - 2.07
+     - 4.2
+     - 5.9
+     - 1.320
+     - 1.435
+   * - slow_hot
+     - 193.5
+     - 0.96
+     - 7.4
+     - 8.2
+     - 1.190
+     - 1.332
+   * - fast_cold
+     - 136.7
+     - 2.29
+     - 3.1
+     - 3.9
+     - 1.159
+     - 1.297
+
+The channel bench runs from power-up. The settling times are those of note
+19, the latest of iref and the two tail currents being bias_settle_ns. The
+channel runs at typical and slow_cold came before R4 and R4X were raised
+(note 21), which touches only the follower.
+
+.. list-table:: channel.sp, -40 dBm at 14 GHz
+   :header-rows: 1
+
+   * - Corner
+     - Top-code gain (dB)
+     - Range (dB)
+     - iref (ns)
+     - First tail (ns)
+     - Second tail (ns)
+     - vb1 (ns)
+     - Wall time (s)
+   * - typical
+     - 22.21
+     - 16.79
+     - 2.6
+     - 26.5
+     - 19.8
+     - 36.7
+     - 240
+   * - slow_cold
+     - 23.29
+     - 16.76
+     - 4.1
+     - 30.5
+     - 19.7
+     - 37.6
+     - 250
+   * - slow_hot
+     - 19.03
+     - 16.79
+     - 4.5
+     - 33.2
+     - 20.0
+     - 37.4
+     - 255
+   * - fast_cold
+     - 25.33
+     - 16.77
+     - 1.5
+     - 21.1
+     - 19.4
+     - 35.4
+     - 280
+
+The dc bench's hot pass (2.75 V, 85 C) gives the greatest VCE of the run
+and the detector's own greatest, both on the disabled pair at code 7.
+
+.. list-table:: dc.sp
+   :header-rows: 1
+
+   * - Corner
+     - vce_max_v (V)
+     - Detector (V)
+   * - typical
+     - 1.4172 (gain-stage input pair)
+     - 1.3793 (Q1, Q2)
+   * - slow_cold
+     - 1.4031 (gain-stage input pair)
+     - 1.3142 (Q1, Q2)
+   * - slow_hot
+     - 1.4031 (gain-stage input pair)
+     - 1.3142 (Q1, Q2)
+   * - fast_cold
+     - 1.4499 (gain-stage input pair)
+     - 1.4427 (Q1, Q2)
+
+The power bench at typical reads 38.81 mW against 60 mW. The local
+reference and the larger keep-alive sinks draw about 0.35 mA of it.
