@@ -47,14 +47,20 @@ Xdut rf_inp rf_inn rf_outp rf_outn iref det_out
 save v(rf_outp) v(rf_outn) v(sp) v(sn) v(gate)
 save xdut.xrf.xcore.vb1 xdut.xrf.xcore.vcas1 xdut.xrf.xcore.vtail1
 save xdut.xrf.xcore.vb2 xdut.xrf.vcas2 xdut.xrf.xcore.vtail2
-save xdut.xrf.xcore.xlna.edeg xdut.xrf.xcore.xvga.edeg v(iref)
+save v(iref) l.xdut.xrf.xcoil.xl11p.lcoil#branch l.xdut.xrf.xcoil.xl11n.lcoil#branch
+save l.xdut.xrf.xcoil.xl21p.lcoil#branch l.xdut.xrf.xcoil.xl21n.lcoil#branch
 tran 5p 48n 0 5p uic
 let vout = v(rf_outp)-v(rf_outn)
 let vemf = v(sp)-v(sn)
 wrdata channel.txt vout vemf
 
-* reference, bias nodes and both tails' emitter drops, for the settling time
-wrdata bias.txt v(iref) xdut.xrf.xcore.vb1 xdut.xrf.xcore.vcas1 xdut.xrf.xcore.vtail1 xdut.xrf.xcore.vb2 xdut.xrf.vcas2 xdut.xrf.xcore.vtail2 xdut.xrf.xcore.xlna.edeg xdut.xrf.xcore.xvga.edeg
+* Reference, bias nodes and both stages' supply-coil currents, for the
+* settling time. At the top code each stage's tail current returns through
+* its two supply coils, whose names are the same on the schematic and on the
+* extracted core.
+let tail1 = l.xdut.xrf.xcoil.xl11p.lcoil#branch + l.xdut.xrf.xcoil.xl11n.lcoil#branch
+let tail2 = l.xdut.xrf.xcoil.xl21p.lcoil#branch + l.xdut.xrf.xcoil.xl21n.lcoil#branch
+wrdata bias.txt v(iref) xdut.xrf.xcore.vb1 xdut.xrf.xcore.vcas1 xdut.xrf.xcore.vtail1 xdut.xrf.xcore.vb2 xdut.xrf.vcas2 xdut.xrf.xcore.vtail2 tail1 tail2
 
 * time with the tone on, from the gate
 meas tran rf_on integ v(gate) from=0 to=48n

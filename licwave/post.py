@@ -183,7 +183,7 @@ LEAST_EMF = 1e-3
 
 
 # bias nodes as the deck writes them, and the window that gives each final value;
-# tail1 and tail2 are the tails' emitter drops, so they follow the tail currents
+# tail1 and tail2 are each stage's supply-coil currents, its tail current at the top code
 BIAS_NODES = ("iref", "vb1", "vcas1", "vtail1", "vb2", "vcas2", "vtail2", "tail1", "tail2")
 BIAS_FINAL = (39.4e-9, 40.0e-9)
 BIAS_CURRENTS = ("iref", "tail1", "tail2")
