@@ -35,18 +35,27 @@ Xrf rf_inp rf_inn rf_outp rf_outn iref det_out
 
 .control
 set filetype=ascii
+
+* The states differ only in source values, so each one alters its sources
+* and keeps the parsed circuit. A reset would parse the deck again, about a
+* second a state.
+
 * the corner, then 2.75 V at 85 C, where the input pair sees its highest VCE
 foreach hot 0 1
   if $hot > 0
-    alterparam vdd = 2.75
+    alter vdd dc = 2.75
+    option temp = 85
   end
   foreach det 0 1
     foreach code 0 1 2 3 4 5 6 7
-      alterparam code = $code
-      alterparam det = $det
-      reset
-      if $hot > 0
-        option temp = 85
+      let logic = @vdl[dc]
+      alter vden dc = logic*$det
+      foreach seg 0 1 2 3 4 5 6
+        if $code > $seg
+          alter vs$seg dc = logic
+        else
+          alter vs$seg dc = 0
+        end
       end
       op
       write op_hot{$hot}_det{$det}_code{$code}.raw
