@@ -39,9 +39,14 @@ Xdut rf_inp rf_inn rf_outp rf_outn iref det_out
 
 .control
 save v(o3) v(o4)
+
+* Each code alters the code pins of the parsed circuit, which saves the
+* second a reset takes to parse the deck again.
 foreach code 0 1 2 3 4 5 6 7
-  alterparam code = $code
-  reset
+  let logic = @vdl[dc]
+  alter vc0 dc = logic*($code - 2*floor($code/2))
+  alter vc1 dc = logic*(floor($code/2) - 2*floor($code/4))
+  alter vc2 dc = logic*floor($code/4)
   ac lin 1 14e9 14e9
   let gain = 2*(v(o3)-v(o4))
   wrdata gain_code{$code}.txt gain

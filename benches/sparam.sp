@@ -50,10 +50,14 @@ Xdut rf_inp rf_inn rf_outp rf_outn iref det_out
 
 .control
 
-* sp keeps nothing when a save list is given, so every node is kept
+* Each code alters the code pins of the parsed circuit, which saves the
+* second a reset takes to parse the deck again. sp keeps nothing when a save
+* list is given, so every node is kept.
 foreach code 0 1 2 3 4 5 6 7
-  alterparam code = $code
-  reset
+  let logic = @vdl[dc]
+  alter vc0 dc = logic*($code - 2*floor($code/2))
+  alter vc1 dc = logic*(floor($code/2) - 2*floor($code/4))
+  alter vc2 dc = logic*floor($code/4)
   sp lin 119 1e9 60e9
   wrdata sp_code{$code}.txt s_1_1 s_1_2 s_1_3 s_1_4 s_2_1 s_2_2 s_2_3 s_2_4 s_3_1 s_3_2 s_3_3 s_3_4 s_4_1 s_4_2 s_4_3 s_4_4
   destroy all
