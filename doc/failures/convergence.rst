@@ -104,6 +104,8 @@ Setting                             Result
                                     at typical took 20,752 iterations against
                                     7,224, rejected
 ``noopiter``                        100 iterations fewer an operating point
+``noopiter gminfactor=5``           325, 445, 705 and 209 iterations in the order
+                                    of the first table
 =================================== ==============================================
 
 Source stepping cannot help, because the NaN comes from the junction guesses,
@@ -112,7 +114,24 @@ point starts from zero and is slower than gmin stepping here. ``noopiter`` is
 kept in both configurations: since the plain pass never converges, starting at
 gmin stepping only drops the iterations that were always lost.
 
-5 Benches that parse once
+5 Gmin stepping that failed at the slow-passives crossing
+---------------------------------------------------------
+
+On the extracted core at slow_passives (ff, hbt bcs, res and cap wcs, 2.75 V,
+-40 C) the dc bench's fourth state (code 3, detector off) ended dynamic gmin
+stepping with a singular matrix on the internal base of the detector's
+``xq4d``. True gmin stepping and source stepping then failed as well, and the
+transient operating point ran for minutes, so dc and codes did not finish in
+30 minutes. With ``gminfactor`` at 3, 4, 5 or 6 in place of ngspice's 10, that
+operating point converged in 654, 500, 975 and 480 iterations. The whole dc
+bench at slow_cold took 143 s with factor 3 and 57 s with factor 5, against
+112 s with factor 10 (wall times on a shared machine), so both configurations
+use ``gminfactor=5``. The whole dc bench
+at slow_passives on the extracted core then ran in 2 min 53 s, with the same
+figures as under factor 3 (``signoff sim`` of a scratch copy of
+``benches/crossed_corners.toml`` on the extracted core, 2026-12-20).
+
+6 Benches that parse once
 -------------------------
 
 The dc, codes and sparam benches stepped their states with ``alterparam`` and
@@ -122,7 +141,7 @@ temperature with ``option temp``. Sixteen dc states at typical took 25 s
 instead of 40 s. The written operating points, S-parameters and gains are the
 same as before to the printed digits.
 
-6 What would let the operating points converge directly
+7 What would let the operating points converge directly
 -------------------------------------------------------
 
 Neither of these is made here, because both change the circuit.
