@@ -6,8 +6,6 @@ licwave codes bench
 
 .param code=7
 
-* operating-point starting voltages, chosen by supply, temperature and code
-
 Vdd   vdd       0 {vdd}
 Vdl   vdd_logic 0 {vdd_logic}
 Iref  0 iref      {iref}

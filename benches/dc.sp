@@ -6,8 +6,6 @@ licwave dc bench
 
 .param code=7 det=0
 
-* operating-point starting voltages, chosen by supply, temperature and state
-
 * The segment lines and det_en are held at the register's output levels, so
 * each state is a plain operating point and no latch is left to chance.
 Vdd   vdd       0 {vdd}

@@ -10,7 +10,6 @@ licwave p1db bench
 
 * top code, detector off
 .param code=7 det=0
-* operating-point starting voltages, chosen by supply, temperature and state
 
 Vdd   vdd       0 {vdd}
 Vdl   vdd_logic 0 {vdd_logic}

@@ -6,7 +6,6 @@ licwave power bench
 
 * top code, as the code pins give
 .param code=7
-* operating-point starting voltages, chosen by supply, temperature and code
 
 Vdd   vdd       0 {vdd}
 Vdl   vdd_logic 0 {vdd_logic}

@@ -6,8 +6,6 @@ licwave sparam bench
 
 .param code=7
 
-* operating-point starting voltages, chosen by supply, temperature and code
-
 * ----------------------------------------------------------------------------
 * Supplies, reference and code pins
 * ----------------------------------------------------------------------------
