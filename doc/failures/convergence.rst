@@ -123,13 +123,12 @@ stepping with a singular matrix on the internal base of the detector's
 ``xq4d``. True gmin stepping and source stepping then failed as well, and the
 transient operating point ran for minutes, so dc and codes did not finish in
 30 minutes. With ``gminfactor`` at 3, 4, 5 or 6 in place of ngspice's 10, that
-operating point converged in 654, 500, 975 and 480 iterations. The whole dc
-bench at slow_cold took 143 s with factor 3 and 57 s with factor 5, against
-112 s with factor 10 (wall times on a shared machine), so both configurations
-use ``gminfactor=5``. The whole dc bench
-at slow_passives on the extracted core then ran in 2 min 53 s, with the same
-figures as under factor 3 (``signoff sim`` of a scratch copy of
-``benches/crossed_corners.toml`` on the extracted core, 2026-12-20).
+operating point converged in 654, 500, 975 and 480 iterations, and with
+factor 5 the crossing's dc and codes finished on the extracted core in 173 s
+and 81 s (fast_passives 126 s and 92 s). Factor 5 was not kept: in the codes
+mismatch case (typical, 2.25 V, -40 C, 30 samples) sample 20 then failed its
+operating point at code 0 in every method down to the transient one, where
+factor 10 had passed all 30 samples. The slow-passives crossing stays open.
 
 6 Benches that parse once
 -------------------------
@@ -141,7 +140,46 @@ temperature with ``option temp``. Sixteen dc states at typical took 25 s
 instead of 40 s. The written operating points, S-parameters and gains are the
 same as before to the printed digits.
 
-7 What would let the operating points converge directly
+7 Bench times
+-------------
+
+The following table gives the wall time of each bench before the changes
+(commit c4e774a) and with them (``noopiter`` and the benches that parse
+once). Each entry is one ``signoff sim`` run of the schematic on one thread
+(``-j 1 --samples 0``), two runs at a time on a shared 8-core machine, on
+2026-12-20, so the times carry some tens of percent of load noise. codes is
+its mismatch case (``--corner typical --at vdd=2.25 --at temp=-40
+--samples 30``). Every figure printed by these runs is the same before and
+after to the printed digits, and the 240 gains of the codes samples agree to
+1e-9 dB. p1db only gained the option.
+
+========= ========== =========== ==========
+Bench     Corner     Before (s)  After (s)
+========= ========== =========== ==========
+sparam    typical    93          63
+sparam    slow_cold  181         49
+sparam    slow_hot   162         73
+sparam    fast_cold  84          44
+dc        typical    91          82
+dc        slow_cold  176         112
+dc        slow_hot   208         146
+dc        fast_cold  155         70
+power     typical    56          33
+power     slow_cold  89          38
+power     slow_hot   63          50
+power     fast_cold  53          46
+codes     mismatch   2114        1085
+p1db      typical    206         298
+p1db      slow_cold  281         286
+p1db      slow_hot   273         315
+p1db      fast_cold  278         242
+========= ========== =========== ==========
+
+On the extracted core sparam took 136 s at typical and 202 s at slow_hot
+before the changes. The extracted runs after them were made with factor 5 of
+section 5 only, so they are not listed here.
+
+8 What would let the operating points converge directly
 -------------------------------------------------------
 
 Neither of these is made here, because both change the circuit.
