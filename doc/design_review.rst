@@ -188,10 +188,12 @@ one clean-clone CI run. It gave the cases below.
        -35 dBm, which the dc bench cannot see.
      - high
      - Detector rebuilt with a rising reading and the follower's collector
-       under vdd (see S2). testmode prints the greatest VCE of every HBT over
-       its run. The sense loop's step response is shown by det_step:
-       overshoot 1.21 % at fast_cold and under 0.7 % elsewhere (schematic,
-       2026-12-20).
+       0.57 V under vdd. The disabled pair is held down by larger keep-alive
+       sinks rather than by pulling its cascode base, which had lifted the
+       follower to 1.506 V at det_en's rise. testmode prints the greatest VCE
+       of every HBT over its run, and det_step prints the follower's VCE at
+       enable and over the step. The sense loop's step response is shown by
+       det_step: overshoot at most 2.6 % (extracted core, 2026-12-20).
      - testmode_vce and detector_overshoot rows
    * - L3
      - Testmode readings taken before det_out settles after each code
@@ -243,13 +245,16 @@ one clean-clone CI run. It gave the cases below.
      - CI over its 30-minute aim, slow-corner operating points in gmin
        stepping, an operating point for every sparam drive.
      - medium
-     - sparam takes its four ports from one sp analysis a code, nine
-       operating points a corner in place of 33. Slow-corner operating points
-       still start with NaN in the HBT self-heating and fall back to gmin
-       stepping: options and nodesets on the main nodes did not help, and
-       nodesets of every node from an earlier run did, but they are a cache
-       of earlier results that names nodes the extracted core does not have,
-       so they were not kept. Open.
+     - sparam takes its four ports from one sp analysis a code, and sparam,
+       codes and dc step their states by altering sources in place of
+       parsing the deck again. Every operating point starts at gmin stepping
+       (noopiter), because the first Newton pass never converges here: the
+       npn13G2 self-heating gives NaN away from the model card's 27 C, and
+       the gain switch's level shifters stall even with self-heating off
+       (the design-failure note on convergence, with two small decks that
+       show it).
+       Direct convergence is not reached. The codes mismatch set went from
+       35 to 18 minutes of one thread with the same 240 gains.
      - CI wall time in the closing note
    * - L9
      - make mc passed two parameters to one --at.

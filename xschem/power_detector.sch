@@ -116,7 +116,7 @@ C {lab_pin.sym} 880 0 0 0 {name=l66 sig_type=std_logic lab=vmf}
 C {lab_pin.sym} 920 30 0 1 {name=l67 sig_type=std_logic lab=ebl}
 C {lab_pin.sym} 920 0 0 1 {name=l68 sig_type=std_logic lab=vss}
 T {bleed, 0.8 to 1 V rest drop in RL} 970 40 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/rppd.sym} 900 200 0 0 {name=RBL w=5e-07 l=3.4e-06 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 900 200 0 0 {name=RBL w=5e-07 l=6.3e-06 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 170 0 0 {name=l69 sig_type=std_logic lab=ebl}
 C {lab_pin.sym} 900 230 0 0 {name=l70 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 400 0 0 {name=MPA w=1e-05 l=5e-07 ng=2 m="1 as=3.4e-12 ad=1.7e-12 ps=2.14e-05 pd=1.07e-05" model=sg13_hv_pmos spiceprefix=X}
@@ -130,10 +130,10 @@ C {lab_pin.sym} 920 570 0 1 {name=l75 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 880 600 0 0 {name=l76 sig_type=std_logic lab=ga}
 C {lab_pin.sym} 920 630 0 1 {name=l77 sig_type=std_logic lab=ld}
 C {lab_pin.sym} 920 600 0 1 {name=l78 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/rppd.sym} 900 800 0 0 {name=RL w=5e-07 l=3.3e-05 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 900 800 0 0 {name=RL w=5e-07 l=5.4e-05 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 770 0 0 {name=l79 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 900 830 0 0 {name=l80 sig_type=std_logic lab=ld}
-T {17 kohm load, reading rises} 970 840 0 0 0.2 0.2 {layer=8}
+T {28 kohm load, reading rises} 970 840 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 1000 0 0 {name=MPG w=2e-05 l=5e-07 ng=4 m="1 as=5.1e-12 ad=3.4e-12 ps=3.2e-05 pd=2.14e-05" model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 970 0 1 {name=l81 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 880 1000 0 0 {name=l82 sig_type=std_logic lab=gr}

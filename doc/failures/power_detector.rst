@@ -435,7 +435,8 @@ starts (the same hand runs), so the tone now runs 6 ns a code.
 23 Present figures
 ------------------
 
-The figures below come from the schematic on 2026-12-20, each from
+The figures below come from the schematic on 2026-12-20, before the load
+change of section 24, each from
 ``signoff sim signoff/licwave.toml BENCH --corner CORNER -j 1 --samples 0``
 on the committed decks. Each run had one thread, with a second run on
 another core beside it. The greatest VCE is over every HBT of the channel
@@ -596,3 +597,19 @@ and the detector's own greatest, both on the disabled pair at code 7.
 
 The power bench at typical reads 38.81 mW against 60 mW. The local
 reference and the larger keep-alive sinks draw about 0.35 mA of it.
+
+24 Lowest reading on the extracted core
+---------------------------------------
+
+With the core extracted and its coils retuned for flat gain, the gain at
+14 GHz at slow_hot is about 2 dB below the schematic's, and the lowest code
+read 1.42 mV against 2 mV (``signoff sim signoff/licwave.toml testmode
+--corner slow_hot``, 2026-12-20). The load resistor RL went from 33 um to
+48 um and the bleed's emitter resistor RBL with it, to keep the rest drop in
+RL: 2.00 mV at slow_hot, but the follower reached 1.503 V at slow_cold,
+because the bleed current does not fall exactly with its resistor. With RBL
+at 5.6 um the follower held 1.419 V and the reading fell to 1.95 mV. RL at
+54 um (about 28 kohm) with RBL at 6.3 um gives, extracted, 2.16 mV at
+slow_hot, a least cut of 38.8 %, at most 1.441 V on the follower (slow_cold)
+and 2.6 % overshoot in det_step (same bench, four corners, 2026-12-20). The
+lowest reading keeps only 8 % of margin at slow_hot.
