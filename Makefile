@@ -18,7 +18,7 @@ BENCHES := sparam codes p1db testmode channel dc power
 CORNERS := typical,slow_cold,slow_hot,fast_cold
 PIP_PACKAGES := numpy scipy scikit-rf matplotlib pytest
 
-.PHONY: all install netlist logic layout core sheets typical corners mc testmode crossed test check clean
+.PHONY: all install netlist logic layout core plots sheets typical corners mc testmode crossed test check clean
 
 all: netlist logic layout
 
@@ -98,6 +98,12 @@ core: all
 # ----------------------------------------------------------------------------
 # Sheet pictures for the datasheet
 # ----------------------------------------------------------------------------
+
+# doc/plots/gain_typical.png is generated here, from the extracted core
+plots: all
+	signoff sim $(CONFIG) sparam --corner typical --samples 0 --out build/plots
+	$(PYTHON) -m licwave.plots gain build/plots/spec/sparam/typical doc/plots/gain_typical.png \
+	  --title "extracted core, typical, signoff sim signoff/licwave.toml sparam, $$(date +%F)"
 
 # doc/plots/lna_stage_sheet.png and vga_stage_sheet.png are generated here
 SHEETS := $(patsubst %,doc/plots/%_sheet.png,lna_stage vga_stage)

@@ -48,10 +48,18 @@ Xdut rf_inp rf_inn rf_outp rf_outn iref det_out
 
 .control
 
+* noise at the top code, where the deck starts
+alter @vnin[acmag] = 1
+noise v(s3,s4) vnin lin 13 8e9 20e9
+setplot noise1
+wrdata noise.txt inoise_spectrum
+alter @vnin[acmag] = 0
+
 * Each code alters the code pins of the parsed circuit, which saves the
-* second a reset takes to parse the deck again. sp keeps nothing when a save
-* list is given, so every node is kept.
-foreach code 0 1 2 3 4 5 6 7
+* second a reset takes to parse the deck again. The codes run from the top
+* down, so each operating point starts from the last one. sp keeps nothing
+* when a save list is given, so every node is kept.
+foreach code 7 6 5 4 3 2 1 0
   let logic = @vdl[dc]
   alter vc0 dc = logic*($code - 2*floor($code/2))
   alter vc1 dc = logic*(floor($code/2) - 2*floor($code/4))
@@ -60,11 +68,5 @@ foreach code 0 1 2 3 4 5 6 7
   wrdata sp_code{$code}.txt s_1_1 s_1_2 s_1_3 s_1_4 s_2_1 s_2_2 s_2_3 s_2_4 s_3_1 s_3_2 s_3_3 s_3_4 s_4_1 s_4_2 s_4_3 s_4_4
   destroy all
 end
-
-* noise at the top code, where the loop ended
-alter @vnin[acmag] = 1
-noise v(s3,s4) vnin lin 13 8e9 20e9
-setplot noise1
-wrdata noise.txt inoise_spectrum
 .endc
 .end

@@ -193,3 +193,17 @@ Neither of these is made here, because both change the circuit.
   current in the HBTs that now sit at zero current (the disabled detector, the
   off segment switches) would remove that NaN at 27 C, but not the one away
   from 27 C.
+
+Dummy devices at slow_hot
+-------------------------
+
+With the core extracted, the operating point of the sparam bench at code 0
+failed at slow_hot in the CI run of 2026-12-20: dynamic gmin stepping stopped
+on a singular matrix at the inner nodes of the gain-stage array's dummy
+devices (collector, base, emitter and substrate all on vss), true gmin
+stepping and source stepping failed after it, and the transient operating
+point ran out of time steps. Starting code 0 from the code 1 solution failed
+the same way. An operating point at code 0 alone, cut from that deck,
+converged with ``rshunt=1e12`` (1 Tohm from every node to ground) and with
+``gmin=1e-11``, and failed with ``gmin=1e-10``; vtail1 agreed to 3 uV between
+the two that converged. rshunt is now in the channel configuration's options.

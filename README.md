@@ -70,9 +70,9 @@ and testmode at slow_cold ran past its limit. That run gave, extracted, at typic
 2.35 dB, noise figure 3.87 dB, S11 -15.79 dB, mu_dd 1.009 and OP1dB
 -8.13 dBm.
 
-The curves below are from the schematic of 2026-12-19 and show the first
-channel, not the present one. The layout pictures are the drawn core and
-gain_switch of 2026-12-20.
+The gain curves below are from the extracted core at typical
+(`signoff sim signoff/licwave.toml sparam`, 2026-12-20, drawn by `make plots`).
+The layout pictures are the drawn core and gain_switch of 2026-12-20.
 
 ![Gain at each code, input match and noise figure](doc/plots/gain_typical.png)
 
@@ -99,11 +99,13 @@ The other targets are listed below.
 | `make layout` | the GDS of the core and of gain_switch from `layout/licwave_core.tcl` and `layout/gain_switch.tcl` |
 | `make core` | the core and gain_switch drawn, their DRC, LVS, extraction and core bench at every corner, the extracted sparam bench at typical, and the layout pictures |
 | `make crossed` | each block's shortest bench at the crossed corners of `benches/crossed_corners.toml` |
+| `make plots` | the gain, match and noise curves of the extracted core at typical |
+| `make sheets` | pictures of the two stage schematics (needs xvfb-run and ImageMagick) |
 
 One bench is rerun at one corner with
-`signoff sim signoff/licwave.toml BENCH --corner typical`. Once the core has a
-layout, every whole-channel bench simulates the extracted core; `--schematic`
-runs the schematic instead.
+`signoff sim signoff/licwave.toml BENCH --corner typical`. Every whole-channel
+bench simulates the extracted core; `--schematic` runs the schematic of the
+core instead, without its estimated wire loads.
 
 ## 3 Tools
 
