@@ -46,6 +46,13 @@ Cdet  det_out 0 10p
 Xdut rf_inp rf_inn rf_outp rf_outn iref det_out
 + code_in0 code_in1 code_in2 sclk sdata sload rst_n vdd vdd_logic 0 licwave
 
+* The extracted core's dummy devices, every terminal on vss, leave the
+* model's inner nodes singular at slow_hot, where gmin stepping then fails at
+* code 0. 1 Tohm from every node to ground settles them and moves no node
+* voltage by 1 uV. It stays out of the transient benches: set for every
+* bench, it made the operating point of testmode fail at slow_cold and slow_hot.
+.options rshunt=1e12
+
 .control
 
 * noise at the top code, where the deck starts

@@ -206,4 +206,6 @@ point ran out of time steps. Starting code 0 from the code 1 solution failed
 the same way. An operating point at code 0 alone, cut from that deck,
 converged with ``rshunt=1e12`` (1 Tohm from every node to ground) and with
 ``gmin=1e-11``, and failed with ``gmin=1e-10``; vtail1 agreed to 3 uV between
-the two that converged. rshunt is now in the channel configuration's options.
+the two that converged. Set in the channel configuration's options, for every
+bench, rshunt made the first operating point of testmode fail at slow_cold
+and slow_hot in the next CI run, so it is set in the sparam deck alone.
