@@ -47,11 +47,11 @@ Xdut rf_inp rf_inn rf_outp rf_outn iref det_out
 + code_in0 code_in1 code_in2 sclk sdata sload rst_n vdd vdd_logic 0 licwave
 
 * The extracted core's dummy devices, every terminal on vss, leave the
-* model's inner nodes singular at slow_hot, where gmin stepping then fails at
-* code 0. 1 Tohm from every node to ground settles them and moves no node
-* voltage by 1 uV. It stays out of the transient benches: set for every
-* bench, it made the operating point of testmode fail at slow_cold and slow_hot.
-.options rshunt=1e12
+* model's inner nodes near singular at slow_hot, where gmin stepping then
+* fails at code 0, with the crossed-feedback fault too. A junction gmin of
+* 1e-11 S lets both converge and moves vtail1 by 3 uV. It stays out of the
+* transient benches, which converge without it.
+.options gmin=1e-11
 
 .control
 

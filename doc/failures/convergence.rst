@@ -208,4 +208,9 @@ converged with ``rshunt=1e12`` (1 Tohm from every node to ground) and with
 ``gmin=1e-11``, and failed with ``gmin=1e-10``; vtail1 agreed to 3 uV between
 the two that converged. Set in the channel configuration's options, for every
 bench, rshunt made the first operating point of testmode fail at slow_cold
-and slow_hot in the next CI run, so it is set in the sparam deck alone.
+and slow_hot in the next CI run. Set in the sparam deck alone, it left the
+crossed-feedback fault's copy failing at code 0 at slow_hot, so that the
+fault's input_match gave no value there. Cut down to that one operating
+point, the fault's copy converged with gmin=1e-11, with rshunt at 1e11 or
+1e9 but not at 1e12 or 1e10, and the plain copy with gmin=1e-11 too: the
+margin is thin either way. The sparam deck now sets gmin=1e-11 alone.
