@@ -49,8 +49,9 @@ Xdut rf_inp rf_inn rf_outp rf_outn iref det_out
 * The extracted core's dummy devices, every terminal on vss, leave the
 * model's inner nodes near singular at slow_hot, where gmin stepping then
 * fails at code 0, with the crossed-feedback fault too. A junction gmin of
-* 1e-11 S lets both converge and moves vtail1 by 3 uV. It stays out of the
-* transient benches, which converge without it.
+* 1e-11 S lets both converge, and vtail1 is within 0.3 uV of a run shunted
+* by 1 Tohm instead. It stays out of the transient benches, which converge
+* without it.
 .options gmin=1e-11
 
 .control
@@ -64,8 +65,8 @@ alter @vnin[acmag] = 0
 
 * Each code alters the code pins of the parsed circuit, which saves the
 * second a reset takes to parse the deck again. The codes run from the top
-* down, so each operating point starts from the last one. sp keeps nothing
-* when a save list is given, so every node is kept.
+* down, after the noise. sp keeps nothing when a save list is given, so every
+* node is kept.
 foreach code 7 6 5 4 3 2 1 0
   let logic = @vdl[dc]
   alter vc0 dc = logic*($code - 2*floor($code/2))

@@ -202,10 +202,10 @@ failed at slow_hot in the CI run of 2026-12-20: dynamic gmin stepping stopped
 on a singular matrix at the inner nodes of the gain-stage array's dummy
 devices (collector, base, emitter and substrate all on vss), true gmin
 stepping and source stepping failed after it, and the transient operating
-point ran out of time steps. Starting code 0 from the code 1 solution failed
+point ran out of time steps. Running code 0 after code 1 in the same deck failed
 the same way. An operating point at code 0 alone, cut from that deck,
 converged with ``rshunt=1e12`` (1 Tohm from every node to ground) and with
-``gmin=1e-11``, and failed with ``gmin=1e-10``; vtail1 agreed to 3 uV between
+``gmin=1e-11``, and failed with ``gmin=1e-10``; vtail1 agreed to 0.3 uV between
 the two that converged. Set in the channel configuration's options, for every
 bench, rshunt made the first operating point of testmode fail at slow_cold
 and slow_hot in the next CI run. Set in the sparam deck alone, it left the
