@@ -602,7 +602,7 @@ set units {
   C1 {sc1 iref ec1 1 3}
   C2 {sc2 iref ec2 1 3}
   C2 {sc2 iref ec2 1 3}
-  B2 {vb2 vb2 eb2 1 7.46}
+  B2 {vb2 vb2 eb2 0.88 7.46}
   T2 {vtail2 vtail2 et2 2 0.7}
   D {}
 }

@@ -91,10 +91,10 @@ C {lab_pin.sym} 1820 -30 0 1 {name=l53 sig_type=std_logic lab=vb2}
 C {lab_pin.sym} 1780 0 0 0 {name=l54 sig_type=std_logic lab=vb2}
 C {lab_pin.sym} 1820 30 0 1 {name=l55 sig_type=std_logic lab=eb2}
 C {lab_pin.sym} 1820 0 0 1 {name=l56 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 1800 200 0 0 {name=RB2 w=1e-6 l=7.46e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1800 200 0 0 {name=RB2 w=0.88e-6 l=7.46e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 170 0 0 {name=l57 sig_type=std_logic lab=eb2}
 C {lab_pin.sym} 1800 230 0 0 {name=l58 sig_type=std_logic lab=vss}
-T {2.0 kohm, vb2 50 mV over vb1 so the gain-stage pair stays under 1.45 V} 1870 240 0 0 0.2 0.2 {layer=8}
+T {2.3 kohm, vb2 over vb1 so the gain-stage pair stays under 1.45 V at 2.75 V with fast resistors} 1870 240 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/rppd.sym} 2100 -200 0 0 {name=RC1 w=2e-6 l=7.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2100 -230 0 0 {name=l59 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2100 -170 0 0 {name=l60 sig_type=std_logic lab=vcas1}

@@ -38,3 +38,22 @@ vdd, while its emitters follow vb2, so RB2 was lengthened from 1.81 kohm to
 50 mV more headroom. The pair then read 1.449 V. RSP above the reference
 sinks was lengthened from 1.5 kohm to 1.6 kohm, 20 mV more drop at 200 uA,
 for the sinks.
+
+4 Gain-stage input pair over 1.5 V with fast resistors
+------------------------------------------------------
+
+Run: ``make crossed`` (dc bench, extracted core), 2026-12-20.
+
+At the crossing of slow transistors with fast passives (ss, HBT wcs, rppd
+and cap_cmim bcs), the dc bench's pass at 2.75 V and 85 C gave the gain
+stage's input pair 1.509 V between collector and emitter at code 0. vcas2
+was 2.571 V, as at fast_cold, but vb2 was 33 mV lower (1.171 V against
+1.204 V), because the 250 uA through the low-resistance RB2 sets it. RB2 was
+narrowed from 1 um to 0.88 um at the same 7.46 um length, 2.0 kohm to
+2.3 kohm, which fits the drawn unit row without moving the vss rail below it.
+The same run then gave the pair 1.458 V and the tail 0.298 V in place of
+0.269 V (``signoff sim benches/crossed_corners.toml dc --corner
+fast_passives``). At the locked corners the greatest VCE fell from 1.450 V to
+1.443 V at fast_cold, where the detector's squaring pair is now the highest,
+and the pair's base-collector junction at slow_cold went from 0.19 V to
+0.26 V forward, far from conduction at -40 C.
