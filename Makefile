@@ -65,7 +65,7 @@ build/logic/licwave_tar.spice: rtl/licwave_tar.sv logic/synth.tcl logic/netlist_
 
 layout: build/layout/licwave_core.gds build/layout/gain_switch.gds
 
-NPN_CELLS := $(patsubst %,build/layout/npn13G2_nx%.gds,1 5 7 10)
+NPN_CELLS := $(patsubst %,build/layout/npn13G2_nx%.gds,1 5 7 10) build/layout/npn13G2_dummy.gds
 
 # one KLayout process a PCell, each with its own TMPDIR: the kit's PCell
 # library writes its preprocessed modules under fixed names there
@@ -73,6 +73,11 @@ build/layout/npn13G2_nx%.gds: layout/npn_cell.py
 	@mkdir -p build/layout/tmp_nx$*
 	TMPDIR=$(CURDIR)/build/layout/tmp_nx$* KLAYOUT_PATH=$(KLAYOUT) NX=$* OUT=$@ klayout -zz -r layout/npn_cell.py > build/layout/npn13G2_nx$*.log 2>&1
 	@test -s $@ || { echo "no $@, see build/layout/npn13G2_nx$*.log"; exit 1; }
+
+build/layout/npn13G2_dummy.gds: layout/npn_cell.py
+	@mkdir -p build/layout/tmp_dummy
+	TMPDIR=$(CURDIR)/build/layout/tmp_dummy KLAYOUT_PATH=$(KLAYOUT) NX=dummy OUT=$@ klayout -zz -r layout/npn_cell.py > build/layout/npn13G2_dummy.log 2>&1
+	@test -s $@ || { echo "no $@, see build/layout/npn13G2_dummy.log"; exit 1; }
 
 # Magic reaches its prompt after a Tcl error, so the closing line is required
 build/layout/licwave_core.gds: layout/licwave_core.tcl layout/extblock.py $(NPN_CELLS)

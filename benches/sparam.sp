@@ -46,11 +46,9 @@ Cdet  det_out 0 10p
 Xdut rf_inp rf_inn rf_outp rf_outn iref det_out
 + code_in0 code_in1 code_in2 sclk sdata sload rst_n vdd vdd_logic 0 licwave
 
-* The extracted core's dummy devices, every terminal on vss, leave the
-* model's inner nodes near singular at slow_hot, where gmin stepping then
-* fails at code 0, with the crossed-feedback fault too. A junction gmin of
-* 1e-11 S lets both converge, and vtail1 is within 0.3 uV of a run shunted
-* by 1 Tohm instead. It stays out of the transient benches, which converge
+* A junction gmin of 1e-11 S, ten times ngspice's default, dates from when the
+* extracted core held shorted dummy HBTs. It stays because the failure counts
+* of the convergence note were taken with it. The transient benches converge
 * without it.
 .options gmin=1e-11
 

@@ -17,6 +17,10 @@ foreach nx {1 5 7 10} {
   select top cell
   set npn_corner($nx) [lrange [box values] 0 1]
 }
+gds read npn13G2_dummy.gds
+load npn13G2_dummy
+select top cell
+set dummy_corner [lrange [box values] 0 1]
 
 proc rect {layer x1 y1 x2 y2} {
   box [format %.3fum [expr {min($x1,$x2)}]] [format %.3fum [expr {min($y1,$y2)}]] \
@@ -71,14 +75,18 @@ proc npn {nx cx y} {
   return $x0
 }
 
-# unused npn13G2 with every terminal on a metal1 line at its left
+# row-end dummy without emitter, every terminal on a metal1 line at its left
 proc dummy {cx y} {
-  npn 1 $cx $y
-  rect m1 [expr {$cx - 2.9}] [expr {$y + 1.01}] [expr {$cx + 0.925}] [expr {$y + 1.25}]
-  rect m1 [expr {$cx - 2.9}] [expr {$y - 1.26}] [expr {$cx + 0.975}] [expr {$y - 1.02}]
+  global dummy_corner
+  set llx [expr {$cx + [lindex $dummy_corner 0]}]
+  set lly [expr {$y + [lindex $dummy_corner 1]}]
+  box [format %.3fum $llx] [format %.3fum $lly] [format %.3fum $llx] [format %.3fum $lly]
+  getcell npn13G2_dummy
+  rect m1 [expr {$cx - 2.9}] [expr {$y + 1.0}] [expr {$cx + 0.925}] [expr {$y + 1.26}]
+  rect m1 [expr {$cx - 2.9}] [expr {$y - 1.27}] [expr {$cx + 0.975}] [expr {$y - 1.01}]
   rect m2 [expr {$cx - 2.9}] [expr {$y - 0.3}] [expr {$cx + 0.6}] [expr {$y + 0.3}]
   rect via1 [expr {$cx - 2.9}] [expr {$y - 0.3}] [expr {$cx - 2.5}] [expr {$y + 0.3}]
-  rect m1 [expr {$cx - 2.9}] [expr {$y - 1.26}] [expr {$cx - 2.5}] [expr {$y + 1.25}]
+  rect m1 [expr {$cx - 2.9}] [expr {$y - 1.27}] [expr {$cx - 2.5}] [expr {$y + 1.26}]
 }
 
 # rppd centred on (cx, cy), current along y; returns the pad centres, top first
@@ -351,14 +359,8 @@ for {set row 0} {$row < $rows} {incr row} {
     rect via3 [expr {$tx - 0.25}] [expr {$y + $ty - 0.2}] [expr {$tx + 0.25}] [expr {$y + $ty + 0.2}]
   }
 
-  # dummies at the row ends, every terminal on vss
-  foreach x [list -$pitch_x [expr {$columns * $pitch_x}]] {
-    npn 1 $x $y
-    rect m1 [expr {$x - 2.9}] [expr {$y + 1.01}] [expr {$x + 0.925}] [expr {$y + 1.25}]
-    rect m1 [expr {$x - 2.9}] [expr {$y - 1.26}] [expr {$x + 0.975}] [expr {$y - 1.02}]
-    rect m2 [expr {$x - 2.9}] [expr {$y - 0.3}] [expr {$x + 0.6}] [expr {$y + 0.3}]
-    rect via1 [expr {$x - 2.9}] [expr {$y - 0.3}] [expr {$x - 2.5}] [expr {$y + 0.3}]
-  }
+  # dummies at the row ends
+  foreach x [list -$pitch_x [expr {$columns * $pitch_x}]] { dummy $x $y }
 
   for {set col 0} {$col < $columns} {incr col} {
     set code [string index $line $col]

@@ -194,23 +194,59 @@ Neither of these is made here, because both change the circuit.
   off segment switches) would remove that NaN at 27 C, but not the one away
   from 27 C.
 
-Dummy devices at slow_hot
--------------------------
+9 Dummy devices in the extracted core
+------------------------------------
 
-With the core extracted, the operating point of the sparam bench at code 0
-failed at slow_hot in the CI run of 2026-12-20: dynamic gmin stepping stopped
-on a singular matrix at the inner nodes of the gain-stage array's dummy
-devices (collector, base, emitter and substrate all on vss), true gmin
-stepping and source stepping failed after it, and the transient operating
-point ran out of time steps. Running code 0 after code 1 in the same deck failed
-the same way. An operating point at code 0 alone, cut from that deck,
-converged with ``rshunt=1e12`` (1 Tohm from every node to ground) and with
-``gmin=1e-11``, and failed with ``gmin=1e-10``; vtail1 agreed to 0.3 uV between
-the two that converged. Set in the channel configuration's options, for every
-bench, rshunt made the first operating point of testmode fail at slow_cold
-and slow_hot in the next CI run. Set in the sparam deck alone, it left the
-crossed-feedback fault's copy failing at code 0 at slow_hot, so that the
-fault's input_match gave no value there. Cut down to that one operating
-point, the fault's copy converged with gmin=1e-11, with rshunt at 1e11 or
-1e9 but not at 1e12 or 1e10, and the plain copy with gmin=1e-11 too: the
-margin is thin either way. The sparam deck now sets gmin=1e-11 alone.
+The row-end dummies were first drawn as whole npn13G2 devices with every
+terminal on vss. LVS drops such shorted dummies, but the extraction keeps
+them, so the extracted core carried 38 HBTs at zero current that the
+schematic never had. With the core extracted, the sparam bench's operating
+point failed now and then: dynamic gmin stepping, true gmin stepping and
+source stepping failed in turn, and the transient operating point stopped on
+a singular matrix at the inner base or collector of a dummy.
+
+- In the CI run of 2026-12-20 (commit 755e6a1) the crossed-feedback fault's
+  copy failed at code 4 at slow_cold. Its DC network is the plain core's, so
+  the failure followed the order of the matrix, not the circuit. The run
+  before failed at code 0 at slow_hot.
+- rshunt at 1 Tohm, set for every bench, made testmode fail at slow_cold and
+  slow_hot. A junction gmin of 1e-11 S, set in the sparam deck alone, cured
+  the state that had failed but not the next one. After RB2 was narrowed, the
+  plain core failed at code 0 at slow_hot with it.
+- Solving a failed state again from the first Newton iteration, in the same
+  deck, gave all eight codes, but the first attempt's errors stay in the log,
+  so the sign-off counts the run as failed. That deck was not kept.
+
+``tests/cases/convergence/op_grid.py`` writes op-only decks for every code
+and five temperatures (-40, -10, 27, 55 and 85 C) from the sparam run folders
+of the CI run at 755e6a1, for slow_cold and slow_hot and for the plain and
+crossed-feedback copies, 160 states in all. A second set took the four
+locked corners at their own temperatures, 64 states. The following table
+gives the failed operating points of each variant, run on 2026-12-20.
+
+================================================ ============ ========= ==========
+Variant                                          Corner set   Failed    CPU time
+================================================ ============ ========= ==========
+as drawn (noopiter, gmin 1e-11)                  locked, 64   1         930 s
+first Newton pass kept (no noopiter)             locked, 64   1         1,499 s
+dummy collectors on vdd                          locked, 64   2         1,193 s
+dummies removed                                  locked, 64   0         633 s
+as drawn                                         five temps   2         1,952 s
+KLU in place of Sparse                           five temps   4         1,719 s
+dummies at 0.8 uA each, diode-connected          five temps   1         1,655 s
+dummies removed                                  five temps   0         1,504 s
+================================================ ============ ========= ==========
+
+A pure transient operating point (``optran 0 0 0``, with and without a
+supply ramp, Sparse and KLU) failed on the first time point in every try.
+
+Only the netlist without the dummies converged in every state, and it did so
+with a quarter less CPU time. A dummy now keeps the npn13G2 footprint, its
+collector, base and substrate contacts and its metal, but has no emitter
+window, so the extraction finds no device there. The emitter windows of the
+active devices are 7 um or more from a dummy's, which is far beyond the
+reach of optical proximity, so the row ends still see the same trench,
+active area and metal as the middle. Without EmWind the contact bars lose the
+device's exemption from rule CntB.h1, so the dummy's Metal1 is 10 nm wider
+there. The core then passed DRC and LVS, and the sparam bench converged at
+all four corners with the crossed-feedback fault too (runs below).

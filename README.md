@@ -152,6 +152,4 @@ Three planted faults are in place: a stage-one feedback crossed to the
 opposite output in the schematic and the layout alike (it must fail
 input_match), a thermometer decoder off by one (it must fail logic_bench) and
 a unit device of the gain-stage array left undrawn (it must fail lvs of the
-core). The crossed feedback misses input_match at three corners on the
-extracted core, but its copy's operating point does not converge at a fourth,
-so signoff does not count it as caught yet; it is listed in `signoff/pending`.
+core).
