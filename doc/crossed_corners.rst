@@ -61,9 +61,9 @@ Each block ran its shortest bench once: dc for the bias and the collector-
 emitter voltages of every block, stage_gain for both stages, codes for the
 gain switch and the segment array, and det_step for the detector. The
 register is the kit's standard cells and was not run at the crossings. The
-run was ``make crossed`` of 2026-12-20 on the extracted core with the coils
-retuned for it, the detector with its 28 kohm load, and the benches that
-alter their sources in place of parsing the deck again.
+run was ``make crossed`` of 2026-12-20 on the extracted core with RB2 at
+2.3 kohm and the row-end dummies drawn without emitters. Every crossing
+finished and no row was missed.
 
 .. list-table::
    :header-rows: 1
@@ -78,69 +78,66 @@ alter their sources in place of parsing the deck again.
      - code steps
      - detector overshoot
    * - fast_low_hot
-     - 1.450 V
-     - 17.59 dB
+     - 1.443 V
+     - 17.61 dB
      - 2.49 dB
-     - -14.29 dB
+     - -14.30 dB
      - 4.48 dB
      - 1.010
      - 2.18 to 2.53 dB
      - 0.28 %
    * - fast_high_hot
-     - 1.450 V
-     - 17.75 dB
-     - 2.53 dB
-     - -14.47 dB
+     - 1.443 V
+     - 17.78 dB
+     - 2.54 dB
+     - -14.48 dB
      - 4.44 dB
      - 1.009
      - 2.18 to 2.53 dB
      - 0.17 %
    * - slow_high_cold
-     - 1.403 V
-     - 20.35 dB
+     - 1.341 V
+     - 20.37 dB
      - 2.36 dB
-     - -17.47 dB
+     - -17.41 dB
      - 3.33 dB
      - 1.011
      - 2.18 to 2.54 dB
      - 1.89 %
    * - slow_passives
      - 1.451 V
-     - 23.45 dB
+     - 23.48 dB
      - 2.79 dB
-     - -16.22 dB
+     - -16.24 dB
      - 2.55 dB
      - 1.006
      - 2.18 to 2.53 dB
      - 1.94 %
    * - fast_passives
-     - 1.509 V
-     - 14.38 dB
-     - 2.16 dB
-     - -12.11 dB
+     - 1.458 V
+     - 14.40 dB
+     - 2.17 dB
+     - -12.08 dB
      - 5.48 dB
      - 1.017
      - 2.19 to 2.54 dB
      - 0.18 %
 
-3 Failures
-==========
+3 Failures and margins
+======================
 
-The cases below failed at a crossing.
+No case fails at a crossing now. The runs before gave these failures:
 
-- At fast_passives the gain stage's input pair sees 1.509 V between
+- At fast_passives the gain stage's input pair saw 1.509 V between
   collector and emitter in the dc bench's pass at 2.75 V and 85 C, at the
-  lowest codes, against 1.5 V at most. Against the locked fast_cold corner
-  in the same pass, vcas2 is the same (2.571 V against 2.567 V) while vb2,
-  the replica diode over its rppd emitter resistor, is 33 mV lower (1.171 V
-  against 1.204 V) with the slow HBT and the low-resistance rppd, and the
-  pair's emitters sit 70 mV lower. The fix is a vb2 that holds at this
-  crossing, which changes the drawn bias mirror. It is
-  listed in ``signoff/pending``.
-- At the same crossing the stage bench's noise figure is 5.48 dB, inside
-  5.5 dB by 0.02 dB, and its least gain 14.38 dB. It is not a failure but
-  the thinnest margin of the table.
+  lowest codes, against 1.5 V at most. vcas2 was the same as at fast_cold
+  (2.571 V against 2.567 V) while vb2 was 33 mV lower (1.171 V against
+  1.204 V) with the low-resistance rppd. With RB2 at 2.3 kohm vb2 is
+  1.223 V there, and the pair reads 1.458 V (bias_mirror failure note,
+  section 4).
+- The first run of the crossings, on the coils of the schematic design,
+  failed on the stage ripple at fast_passives (3.23 dB) and did not finish
+  the operating points of dc and codes at slow_passives.
 
-The earlier run of the crossings, on the coils of the schematic design,
-failed on the stage ripple at fast_passives (3.23 dB) and did not finish the
-operating points of dc and codes at slow_passives. Both now pass.
+The thinnest margin of the table is the stage bench's noise figure at
+fast_passives, 5.48 dB against 5.5 dB, with its least gain of 14.40 dB.
