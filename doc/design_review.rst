@@ -254,7 +254,10 @@ one clean-clone CI run. It gave the cases below.
        (the design-failure note on convergence, with two small decks that
        show it).
        Direct convergence is not reached. The codes mismatch set went from
-       35 to 18 minutes of one thread with the same 240 gains.
+       35 to 18 minutes of one thread with the same 240 gains. The row-end
+       dummies are drawn without emitter windows, because 38 shorted dummy
+       HBTs in the extracted core made the sparam operating point fail in
+       about one state in a hundred (section 9 of the convergence note).
      - CI wall time in the closing note
    * - L9
      - make mc passed two parameters to one --at.
@@ -322,5 +325,7 @@ specification, the lock and the project as landed. It gave the cases below.
      - The core bench drives the core through the real gain_switch, drawn
        and extracted with it in the core's configuration. The array holds 91 units a
        side (7 fixed, 42 load-side, 42 dump-side) in 13 rows of 14 with a
-       dummy at each row end, and LVS matches it.
+       dummy at each row end, and LVS matches it. The dummies keep the
+       npn13G2 footprint without the emitter window, so the extraction holds
+       no device there.
      - core_gain row; LVS of the core
