@@ -68,9 +68,10 @@ The drawn core and the drawn gain_switch sign off together in
 `signoff/licwave_core.toml` with SIGNOFF PASS: DRC and LVS clean
 (106,480 um2 and 58,983 um2), and the core_gain row (both cells extracted,
 with the coils and the 100 ohm load) at least 15.77 dB at slow_hot against
-14 dB. At the crossed corners of `doc/crossed_corners.rst` one case fails:
-the gain stage's input pair at 1.509 V at 2.75 V and 85 C with slow HBTs
-and fast passives, listed in `signoff/pending`.
+14 dB. At the crossed corners of `doc/crossed_corners.rst` every block
+meets its rows (`make crossed`, 2026-12-20); the greatest VCE there is
+1.458 V, on the gain stage's input pair at 2.75 V and 85 C with slow HBTs
+and fast passives.
 
 The gain curves below are from the extracted core at typical
 (`signoff sim signoff/licwave.toml sparam`, 2026-12-20, drawn by `make plots`).
