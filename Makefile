@@ -132,8 +132,9 @@ doc/plots/%_sheet.png: xschem/%.sch xschem/%.sym xschem/print_sheet.tcl
 typical: all
 	signoff sim $(CONFIG) sparam codes --corner typical --samples 0
 
+# the mismatch set stays with make mc, so codes runs once a corner here
 corners: all
-	signoff sim $(CONFIG) $(BENCHES) --corner $(CORNERS)
+	signoff sim $(CONFIG) $(BENCHES) --corner $(CORNERS) --samples 0
 
 mc: all
 	signoff sim $(CONFIG) codes --corner typical --samples 30 --at vdd=$(VDD) --at temp=$(TEMP)
