@@ -249,4 +249,38 @@ reach of optical proximity, so the row ends still see the same trench,
 active area and metal as the middle. Without EmWind the contact bars lose the
 device's exemption from rule CntB.h1, so the dummy's Metal1 is 10 nm wider
 there. The core then passed DRC and LVS, and the sparam bench converged at
-all four corners with the crossed-feedback fault too (runs below).
+all four corners (``signoff sim signoff/licwave.toml sparam``, 2026-12-20).
+
+The dummies were not the whole cause. The clean-clone CI run at 1c2d486,
+without them, still failed two operating points: the crossed-feedback copy
+at code 4 at slow_cold, and the first operating point of testmode at
+slow_cold, where gmin stepping stopped on a singular matrix inside a MOS of
+the gain switch. The copy's DC network is the clean core's, because its
+crossed feedback runs through CFP and CFN, so the failure again followed the
+order of the matrix.
+
+10 Longer gmin steps
+--------------------
+
+ngspice gives each step of dynamic gmin stepping ``itl2`` Newton iterations
+(50 by default). A step that runs out is shortened, and after enough of those
+the whole method fails and falls to true gmin stepping and source stepping,
+which failed in every case above. With ``itl2`` at 100, 200, 500 or 1000 the
+crossed-feedback copy's state at code 4 converged, and with 200 or more the
+state at code 0 that failed at 100 converged too. The testmode state
+converged with 100 and 200. A step that converges within 50 iterations takes
+the same path as before, so the longer limit only changes the steps that
+were failing.
+
+The following table gives the 64 states of the locked corners (plain and
+crossed-feedback copies, eight codes, from the CI run at 1c2d486, op-only
+decks as in section 9), run on 2026-12-21.
+
+============================== ========= ==========
+Variant                        Failed    CPU time
+============================== ========= ==========
+itl2 = 100                     1         n/a
+itl2 = 200                     0         1,161 s
+============================== ========= ==========
+
+Both configurations now set ``itl2=200`` for every bench.
