@@ -279,7 +279,7 @@ decks as in section 9), run on 2026-12-21.
 ============================== ========= ==========
 Variant                        Failed    CPU time
 ============================== ========= ==========
-itl2 = 100                     1         n/a
+itl2 = 100                     1         not kept
 itl2 = 200                     0         1,161 s
 ============================== ========= ==========
 
