@@ -52,6 +52,11 @@ Xdut rf_inp rf_inn rf_outp rf_outn iref det_out
 * without it.
 .options gmin=1e-11
 
+* Each gmin step gets 200 Newton iterations in place of 50 before ngspice
+* shortens it, because a step cut short now and then ended the whole
+* operating point here. Set for every bench, it tripled the time of dc.
+.options itl2=200
+
 .control
 
 * noise at the top code, where the deck starts

@@ -5,6 +5,10 @@ licwave testmode bench
 .include $ROOT/spice/licwave.spice
 .options klu
 
+* 200 Newton iterations a gmin step in place of 50, because the operating
+* point at slow_cold failed with the shorter steps (convergence note)
+.options itl2=200
+
 * -35 dBm available from the 100 ohm differential source
 .param emf={sqrt(0.8*pwr(10, -35/10))}
 
