@@ -287,6 +287,7 @@ Set for every bench in both configurations, ``itl2=200`` made the clean-clone
 CI run at a1b241b slower: its spec group took 1,062 s against 706 s in the
 run before, the slowest dc corner 5.0 min against 1.5 min and testmode 7.6
 min against 4.8 min, because steps that used to be cut short at 50 iterations
-now ran on. Every operating point of that run converged. The limit is now
+now ran on. Every operating point of its spec group converged; the run was
+stopped in its faults group to save time. The limit is now
 set in the sparam and testmode decks alone, where the failures were; the
 other benches converged with the default in the run at 1c2d486.
