@@ -34,9 +34,8 @@ The figures below simulate the drawn core extracted (capacitance from Magic),
 with the coils, gain_switch, the detector and the register as their
 schematics, at the four corners of the locked limits (typical 2.5 V 27 C,
 slow_cold 2.25 V -40 C, slow_hot 2.25 V 85 C, fast_cold 2.75 V -40 C). They
-come from the clean-clone CI run of 2026-12-20 (`signoff run
-signoff/licwave.toml`), and the sparam rows from `signoff sim` runs of the
-same decks that day. The code rows are 30 fixed-seed mismatch samples at
+come from the clean-clone CI run at commit 64a8f6b (2026-12-21, `signoff run
+signoff/licwave.toml`). The code rows are 30 fixed-seed mismatch samples at
 2.25 V and -40 C. Every CI run writes them again to
 `build/signoff/licwave/spec/table.md`; signoff tags them schematic because
 gain_switch, the detector and the register are not drawn. The target column
@@ -44,32 +43,32 @@ is the design's margin at the worst corner.
 
 | Row | Limit | Typical | Worst | Where | Target | Status |
 |---|---|---|---|---|---|---|
-| Gain, top code, 8 to 20 GHz | at least 14 dB | 18.93 dB | 15.41 dB | slow_hot | | met |
-| Gain ripple, top code | at most 3 dB | 2.41 dB | 2.79 dB | slow_hot | 2.5 dB | met, target missed |
+| Gain, top code, 8 to 20 GHz | at least 14 dB | 18.95 dB | 15.42 dB | slow_hot | | met |
+| Gain ripple, top code | at most 3 dB | 2.42 dB | 2.80 dB | slow_hot | 2.5 dB | met, target missed |
 | Noise figure from .noise | at most 5.5 dB | 3.91 dB | 5.08 dB | slow_hot | | met |
-| Input return loss, every code | at most -8 dB | -15.87 dB | -9.18 dB | slow_hot | -9 dB | met |
+| Input return loss, every code | at most -8 dB | -15.88 dB | -9.15 dB | slow_hot | -9 dB | met |
 | Noise figure at 14 GHz (stretch) | at most 4.5 dB | 3.88 dB | 5.00 dB | slow_hot | | missed, stretch |
-| Phase spread at 14 GHz (stretch) | at most 5 deg | 2.72 deg | 4.04 deg | slow_hot | | met |
-| Rollett k and mu, differential | at least 1 | 18.1, 1.011 | 10.6, 1.007 | fast_cold | | met |
-| Rollett k and mu, common mode | at least 1 | 756, 1.023 | 697, 1.018 | fast_cold | | met |
-| Smallest and largest gain step | 1.5 to 3 dB | | 1.918, 2.940 dB | samples | | met |
-| Gain range at 14 GHz | at least 15 dB | | 16.15 dB | samples | | met |
-| Output 1 dB compression | at least -10 dBm | -7.81 dBm | -9.33 dBm | slow_hot | -9.5 dBm | met |
+| Phase spread at 14 GHz (stretch) | at most 5 deg | 2.71 deg | 4.03 deg | slow_hot | | met |
+| Rollett k and mu, differential | at least 1 | 18.0, 1.010 | 10.6, 1.007 | fast_cold | | met |
+| Rollett k and mu, common mode | at least 1 | 792, 1.023 | 718, 1.018 | fast_cold | | met |
+| Smallest and largest gain step | 1.5 to 3 dB | | 1.955, 2.785 dB | samples | | met |
+| Gain range at 14 GHz | at least 15 dB | | 16.26 dB | samples | | met |
+| Output 1 dB compression | at least -10 dBm | -7.78 dBm | -9.31 dBm | slow_hot | -9.5 dBm | met |
 | Detector cut for one code step | at least 25 % | 38.84 % | 38.84 % | typical | | met |
-| Detector reading at the lowest code | at least 2 mV | 5.49 mV | 2.16 mV | slow_hot | | met |
-| Greatest HBT VCE, every code | at most 1.5 V | 1.417 V | 1.450 V | fast_cold | 1.45 V | met |
+| Detector reading at the lowest code | at least 2 mV | 5.52 mV | 2.17 mV | slow_hot | | met |
+| Greatest HBT VCE, every code | at most 1.5 V | 1.379 V | 1.443 V | fast_cold | 1.45 V | met |
 | Greatest HBT VCE in test mode | at most 1.5 V | 1.342 V | 1.441 V | slow_cold | 1.45 V | met |
 | Detector overshoot | at most 10 % | 0.65 % | 2.59 % | fast_cold | | met |
-| Whole channel, top code from the pins | at least 14 dB | 20.71 dB | 17.21 dB | slow_hot | | met |
+| Whole channel, top code from the pins | at least 14 dB | 20.73 dB | 17.22 dB | slow_hot | | met |
 | Whole channel, gain range | at least 15 dB | 16.97 dB | | typical | | met |
-| Power at 2.5 V | at most 60 mW | 38.77 mW | | | | met |
+| Power at 2.5 V | at most 60 mW | 38.82 mW | | | | met |
 
 The drawn core and the drawn gain_switch sign off together in
 `signoff/licwave_core.toml` with SIGNOFF PASS: DRC and LVS clean
 (106,480 um2 and 58,983 um2), and the core_gain row (both cells extracted,
-with the coils and the 100 ohm load) at least 15.77 dB at slow_hot against
+with the coils and the 100 ohm load) at least 15.78 dB at slow_hot against
 14 dB. At the crossed corners of `doc/crossed_corners.rst` every block
-meets its rows (`make crossed`, 2026-12-20); the greatest VCE there is
+meets its rows (`make crossed`, 2026-12-20). The greatest VCE there is
 1.458 V, on the gain stage's input pair at 2.75 V and 85 C with slow HBTs
 and fast passives.
 
