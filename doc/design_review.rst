@@ -258,6 +258,9 @@ one clean-clone CI run. It gave the cases below.
        dummies are drawn without emitter windows, because 38 shorted dummy
        HBTs in the extracted core made the sparam operating point fail in
        about one state in a hundred (section 9 of the convergence note).
+       The sparam and testmode decks give each gmin step 200 Newton
+       iterations, which converged the states that still failed (section
+       10).
      - CI wall time in the closing note
    * - L9
      - make mc passed two parameters to one --at.
