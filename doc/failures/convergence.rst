@@ -217,12 +217,15 @@ a singular matrix at the inner base or collector of a dummy.
   deck, gave all eight codes, but the first attempt's errors stay in the log,
   so the sign-off counts the run as failed. That deck was not kept.
 
-``tests/cases/convergence/op_grid.py`` writes op-only decks for every code
-and five temperatures (-40, -10, 27, 55 and 85 C) from the sparam run folders
-of the CI run at 755e6a1, for slow_cold and slow_hot and for the plain and
-crossed-feedback copies, 160 states in all. A second set took the four
-locked corners at their own temperatures, 64 states. The following table
-gives the failed operating points of each variant, run on 2026-12-20.
+Op-only decks were written for every code and five temperatures (-40, -10,
+27, 55 and 85 C) from the sparam run folders of the CI run at 755e6a1, for
+slow_cold and slow_hot and for the plain and crossed-feedback copies, 160
+states in all. A second set took the four locked corners at their own
+temperatures, 64 states. ``tests/cases/convergence/op_grid.py`` writes the
+first set for one run folder, with the dummies kept or dropped. The other
+variants were made by editing the options line or the dummy lines of those
+decks. The following table gives the failed operating points of each
+variant, run on 2026-12-20.
 
 ================================================ ============ ========= ==========
 Variant                                          Corner set   Failed    CPU time
