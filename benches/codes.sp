@@ -4,6 +4,10 @@ licwave codes bench
 * ============================================================================
 .include $ROOT/spice/licwave.spice
 
+* 200 Newton iterations a gmin step in place of 50, because the operating
+* point at code 4 at slow_cold failed with the shorter steps (convergence note)
+.options itl2=200
+
 .param code=7
 
 Vdd   vdd       0 {vdd}

@@ -293,4 +293,8 @@ min against 4.8 min, because steps that used to be cut short at 50 iterations
 now ran on. Every operating point of its spec group converged; the run was
 stopped in its faults group to save time. The limit is now
 set in the sparam and testmode decks alone, where the failures were; the
-other benches converged with the default in the run at 1c2d486.
+other benches converged with the default in the run at 1c2d486. ``make
+corners`` then stopped at code 4 at slow_cold in the codes bench, a state
+that CI does not run (its codes set is at typical, 2.25 V and -40 C), so the
+codes deck sets it too (``signoff sim signoff/licwave.toml codes --corner
+slow_cold``, 2026-12-21, 2.1 min).
