@@ -18,9 +18,9 @@ BENCHES := sparam codes p1db testmode channel dc power
 CORNERS := typical,slow_cold,slow_hot,fast_cold
 PIP_PACKAGES := numpy scipy scikit-rf matplotlib pytest
 
-.PHONY: all install netlist logic layout core plots sheets typical corners mc testmode crossed test check clean
+.PHONY: all install netlist logic layout asdrawn core plots sheets typical corners mc testmode crossed test check clean
 
-all: netlist logic layout
+all: netlist logic layout asdrawn
 
 # ----------------------------------------------------------------------------
 # Schematic netlists
@@ -93,6 +93,18 @@ build/layout/gain_switch.gds: layout/gain_switch.tcl layout/extblock.py build/la
 	  $(CURDIR)/layout/gain_switch.tcl < /dev/null > gain_switch.log 2>&1
 	@grep -q '^gain_switch.gds written' build/layout/gain_switch.log || { echo "Magic stopped, see build/layout/gain_switch.log"; exit 1; }
 	$(PYTHON) layout/extblock.py $@
+
+# the sign-off's extraction keeps parallel Nx = 1 units merged, so every
+# bench simulates this copy with each unit split back as drawn; it stays out
+# of make layout, whose LVS fails under the undrawn-unit fault
+asdrawn: build/asdrawn/licwave_core.spice
+
+CORE_SCHEMATIC := build/spice/licwave_core.lvs.spice,build/xschem/lna_stage.lvs.spice,build/xschem/vga_stage.lvs.spice,build/xschem/bias_mirror.lvs.spice
+
+build/asdrawn/licwave_core.spice: build/layout/licwave_core.gds layout/asdrawn.py $(LVS_NETLISTS)
+	@mkdir -p build/asdrawn
+	signoff extract signoff/licwave_core.toml -D asdrawn= licwave_core > build/asdrawn/extract.log 2>&1 || { cat build/asdrawn/extract.log; exit 1; }
+	$(PYTHON) layout/asdrawn.py build/extracted/licwave_core.spice $(CORE_SCHEMATIC) licwave_core $@
 
 core: all
 	signoff run signoff/licwave_core.toml
