@@ -10,6 +10,10 @@ MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 VDD     ?= 2.25
 TEMP    ?= -40
+JOBS    ?=
+
+# simulations at a time; signoff takes every core when JOBS is empty
+JOBS_FLAG := $(if $(JOBS),-j $(JOBS))
 
 LEAVES  := lna_stage vga_stage bias_mirror gain_switch power_detector
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(LEAVES))
@@ -103,12 +107,12 @@ CORE_SCHEMATIC := build/spice/licwave_core.lvs.spice,build/xschem/lna_stage.lvs.
 
 build/asdrawn/licwave_core.spice: build/layout/licwave_core.gds layout/asdrawn.py $(LVS_NETLISTS)
 	@mkdir -p build/asdrawn
-	signoff extract signoff/licwave_core.toml -D asdrawn= licwave_core > build/asdrawn/extract.log 2>&1 || { cat build/asdrawn/extract.log; exit 1; }
+	signoff extract $(JOBS_FLAG) signoff/licwave_core.toml -D asdrawn= licwave_core > build/asdrawn/extract.log 2>&1 || { cat build/asdrawn/extract.log; exit 1; }
 	$(PYTHON) layout/asdrawn.py build/extracted/licwave_core.spice $(CORE_SCHEMATIC) licwave_core $@
 
 core: all
-	signoff run signoff/licwave_core.toml
-	signoff sim $(CONFIG) sparam --corner typical
+	signoff run $(JOBS_FLAG) signoff/licwave_core.toml
+	signoff sim $(JOBS_FLAG) $(CONFIG) sparam --corner typical
 	$(PYTHON) layout/render.py build/layout/licwave_core.gds doc/plots/core_layout.png
 	$(PYTHON) layout/render.py build/layout/gain_switch.gds doc/plots/gain_switch_layout.png
 
@@ -118,7 +122,7 @@ core: all
 
 # doc/plots/gain_typical.png is generated here, from the extracted core
 plots: all
-	signoff sim $(CONFIG) sparam --corner typical --samples 0 --out build/plots
+	signoff sim $(JOBS_FLAG) $(CONFIG) sparam --corner typical --samples 0 --out build/plots
 	$(PYTHON) -m licwave.plots gain build/plots/spec/sparam/typical doc/plots/gain_typical.png \
 	  --title "extracted core, typical, signoff sim signoff/licwave.toml sparam, $$(date +%F)"
 
@@ -142,23 +146,23 @@ doc/plots/%_sheet.png: xschem/%.sch xschem/%.sym xschem/print_sheet.tcl
 
 # --samples 0 leaves out the mismatch rows, so codes prints each code's gain
 typical: all
-	signoff sim $(CONFIG) sparam codes --corner typical --samples 0
+	signoff sim $(JOBS_FLAG) $(CONFIG) sparam codes --corner typical --samples 0
 
 # the mismatch set stays with make mc, so codes runs once a corner here
 corners: all
-	signoff sim $(CONFIG) $(BENCHES) --corner $(CORNERS) --samples 0
+	signoff sim $(JOBS_FLAG) $(CONFIG) $(BENCHES) --corner $(CORNERS) --samples 0
 
 mc: all
-	signoff sim $(CONFIG) codes --corner typical --samples 30 --at vdd=$(VDD) --at temp=$(TEMP)
+	signoff sim $(JOBS_FLAG) $(CONFIG) codes --corner typical --samples 30 --at vdd=$(VDD) --at temp=$(TEMP)
 
 testmode: all
-	signoff sim $(CONFIG) testmode --corner typical
+	signoff sim $(JOBS_FLAG) $(CONFIG) testmode --corner typical
 
 # each block's shortest bench at the crossings that no locked corner reaches
 CROSSINGS := fast_low_hot,fast_high_hot,slow_high_cold,slow_passives,fast_passives
 
 crossed: all
-	signoff sim benches/crossed_corners.toml dc stage_gain codes det_step \
+	signoff sim $(JOBS_FLAG) benches/crossed_corners.toml dc stage_gain codes det_step \
 	  --corner $(CROSSINGS) --samples 0 --out build/crossed
 
 # ----------------------------------------------------------------------------
@@ -175,7 +179,7 @@ test:
 # both configurations run even when the first fails
 check: install all test
 	@status=0; \
-	for config in $(CONFIG) signoff/licwave_core.toml; do signoff run $$config || status=1; done; \
+	for config in $(CONFIG) signoff/licwave_core.toml; do signoff run $(JOBS_FLAG) $$config || status=1; done; \
 	echo "---- signoff/pending ----"; cat signoff/pending; exit $$status
 
 clean:

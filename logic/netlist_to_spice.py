@@ -106,8 +106,12 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("json", help="netlist from yosys write_json")
     parser.add_argument("spice", help="subcircuit file to write")
-    parser.add_argument("--kit", default=os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), KIT_SPICE))
+    parser.add_argument("--kit", help="the kit's cell netlist (default: under $PDK_ROOT)")
     args = parser.parse_args()
+    if args.kit is None:
+        if not os.environ.get("PDK_ROOT"):
+            sys.exit("PDK_ROOT is not set, so the kit's cell netlist cannot be found")
+        args.kit = os.path.join(os.environ["PDK_ROOT"], KIT_SPICE)
     convert(args.json, args.kit, args.spice)
 
 

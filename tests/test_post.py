@@ -144,6 +144,45 @@ def test_common_mode_is_read_apart(tmp_path):
     assert result["gain_min_db"] == pytest.approx(-6.02, abs=0.01)
 
 
+# By hand: S11 = S22 = 0.5, S12 = 0.1, S21 = 2 gives delta 0.05, k 1.25625
+# and mu 0.75 / 0.675 = 1.1111, both under the 1.3105 and 1.8325 case.
+HAND_CASE = (2.0, 0.5, 0.1, 0.5)
+TYPED_CASE = (2.5 * np.exp(1j * np.radians(80)), 0.6 * np.exp(-1j * np.radians(120)),
+              0.05 * np.exp(1j * np.radians(40)), 0.5 * np.exp(-1j * np.radians(60)))
+
+
+def common_mode_with(points):
+    """Benign Scc with the given (frequency index, case) pairs placed in it."""
+    scc = flat(0.2, 0.1, 0.2, 0.1)
+    for index, (s21, s11, s12, s22) in points:
+        scc[index] = [[s11, s12], [s21, s22]]
+    return scc
+
+
+@pytest.mark.parametrize("hand_at", [(2, 0), (5, -1), (2, -1), (5, 0)])
+def test_common_mode_worst_over_codes_and_frequency(tmp_path, hand_at):
+    hand_code, hand_index = hand_at
+    typed_code, typed_index = 7 - hand_code, -1 - hand_index
+    sdd = single_ended(flat(2.0))
+    s4_by_code = {code: sdd for code in range(8)}
+    s4_by_code[hand_code] = single_ended(flat(2.0), common_mode_with([(hand_index, HAND_CASE)]))
+    s4_by_code[typed_code] = single_ended(flat(2.0), common_mode_with([(typed_index, TYPED_CASE)]))
+    write_sparam_run(tmp_path, s4_by_code)
+    result = post.sparam(tmp_path)
+    assert result["k_cc_min"] == pytest.approx(1.25625, abs=1e-4)
+    assert result["mu_cc_min"] == pytest.approx(1.1111, abs=1e-4)
+
+
+@pytest.mark.parametrize("index", [0, -1])
+def test_common_mode_worst_at_either_band_edge(tmp_path, index):
+    s4_by_code = {code: single_ended(flat(2.0)) for code in range(8)}
+    s4_by_code[3] = single_ended(flat(2.0), common_mode_with([(index, TYPED_CASE)]))
+    write_sparam_run(tmp_path, s4_by_code)
+    result = post.sparam(tmp_path)
+    assert result["k_cc_min"] == pytest.approx(1.8325, abs=1e-4)
+    assert result["mu_cc_min"] == pytest.approx(1.3105, abs=1e-4)
+
+
 def test_noise_figure_worst_pick_in_both_orders(tmp_path):
     for noise in (np.linspace(1.2655e-9, 2.1919e-9, 13), np.linspace(2.1919e-9, 1.2655e-9, 13)):
         write_sparam_run(tmp_path, {code: single_ended(flat(2.0)) for code in range(8)}, noise)
