@@ -298,3 +298,43 @@ corners`` then stopped at code 4 at slow_cold in the codes bench, a state
 that CI does not run (its codes set is at typical, 2.25 V and -40 C), so the
 codes deck sets it too (``signoff sim signoff/licwave.toml codes --corner
 slow_cold``, 2026-12-21, 2.1 min).
+
+11 The drawn gain_switch in the channel
+---------------------------------------
+
+The gain switch is drawn and signs off with the core in
+``signoff/licwave_core.toml``. Given its layout in ``signoff/licwave.toml``
+as well, so that the channel's benches simulate its extraction, the dc bench
+stopped on its first operating points at slow_cold and on the 2.75 V, 85 C
+pass of fast_cold. With the schematic gain switch the same decks converge.
+The extraction holds the same devices on the same nets (LVS matches), but
+every multi-finger MOS comes back as one device a finger, with its own
+junction areas, in another order.
+
+One-state copies of the dc deck (as-drawn core, extracted gain switch) were
+run with each setting below, 100 s allowed for a state, on 2026-12-21. A
+state that converges takes 6 to 40 s. slow_cold is the locked corner,
+fast_high_hot is the crossing of the same models as fast_cold's hot pass.
+
+========================================== ============================ =============================
+Setting                                    fast_high_hot, 5 states      slow_cold, code 0
+========================================== ============================ =============================
+as before (gmin steps of a factor of 10)   all fail                     fails
+``itl2=200``                               all fail                     fails
+``gminfactor=2``, ``3`` or ``5``           all converge                 fails
+``gminfactor=3 itl2=200``                  all converge                 fails
+``gmin=1e-11``, ``rshunt``, ``pivrel``,    not run                      fails
+``abstol``, KLU, plain Newton pass kept
+``gmin=1e-9``                              all converge                 code 0 fails, code 3 converges
+``gmin=1e-9 gminfactor=5``                 all converge                 code 0 converges, code 3 fails
+schematic gain switch, as before           converges                    converges in 10.5 s
+========================================== ============================ =============================
+
+Taking out the extracted capacitors, or the junction areas of the
+gain switch's MOS, did not help either. No setting converged every state, so
+the channel's configuration keeps the gain switch's schematic, and the item
+is listed in ``signoff/pending``. The likely cause in the circuit is the
+cross-coupled PMOS pair of each level shifter, which has a second, unstable
+DC solution that gmin stepping can settle near. A level shifter without
+positive feedback at DC, or a weak keeper that sets its state, is the fix to
+try next.
