@@ -153,28 +153,6 @@ def settling_figures(windows):
     return moves
 
 
-def settling_time(time, value, start, end, band=0.01):
-    """Time from which a record stays within band of its mean over start to end.
-
-    The record must begin outside the band, as a node does at power-up.
-    """
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.ndim != 1 or time.shape != value.shape or np.any(np.diff(time) <= 0):
-        raise ValueError("time and value must pair up, time increasing")
-    if not np.all(np.isfinite(value)):
-        raise ValueError("a bias value is nan or inf")
-    window = (time >= start) & (time <= end)
-    if not np.any(window) or time[0] > start:
-        raise ValueError("the record does not cover the reference window")
-    final = value[window].mean()
-    before = time < start
-    outside = np.flatnonzero(before & (np.abs(value - final) > band * abs(final)))
-    if outside.size == 0 or outside[0] != 0:
-        raise ValueError("the record starts inside its settling band")
-    return time[outside[-1] + 1]
-
-
 def greatest_vce(maxima, names):
     """Greatest collector-emitter voltage and the device that reaches it."""
     values = np.asarray(maxima, dtype=float)

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import figures
+from . import figures, transient
 from .spdata import BenchDataError, read_complex, read_real, read_table
 
 CODES = range(8)
@@ -112,7 +112,13 @@ def testmode(folder):
         "zero": (zero, zero_early), "tone": (tone, tone_early), "after": (after, after_early)}))
     for code in CODES:
         result[f"baseline_drift_uv_code{code}"] = 1e6 * (after[code] - zero[code])
-    result["vce_max_v"] = run_vce_max(folder)
+    shares = transient.reading_moves(baseline, tone, tone_early)
+    for code in CODES:
+        result[f"reading_move_pct_code{code}"] = shares[code]
+    worst, code = transient.greatest_move(shares)
+    print(f"testmode: greatest reading move {worst:+.3f} % at code {code}", file=sys.stderr)
+    result["reading_move_max_pct"] = abs(worst)
+    result["vce_max_v"] = run_vce_max(folder, "testmode")[0]
     return result
 
 
@@ -133,13 +139,36 @@ def _node(name):
     return "0" if name in ("0", "gnd") else name
 
 
+FIRST_PASS = ("hbt_scripts", "loop_scripts", "pass.sp", "open.sp")
+
+
+def second_pass(folder, before_end=(), after_start=(), include=None):
+    """The deck that ran, with its first-pass lines (those naming a script of
+    this module or the deck it writes, and the quit) taken out, lines added
+    at the start and the end of its control block, and its cells include
+    swapped for include where given."""
+    lines, opened, closed = [], False, False
+    for line in (folder / "run.sp").read_text().splitlines():
+        word = line.strip().lower()
+        if any(name in word for name in FIRST_PASS) or word == "quit":
+            continue
+        if include is not None and word == ".include cells.spice":
+            line = f".include {include}"
+        if word.startswith(".endc") and opened and not closed:
+            lines += before_end
+            closed = True
+        lines.append(line)
+        if word.startswith(".control") and not opened:
+            lines += after_start
+            opened = True
+    if not (opened and closed):
+        raise BenchDataError("run.sp holds no control block")
+    return "\n".join(lines) + "\n"
+
+
 def hbt_scripts(folder):
     """Second-pass deck that saves every HBT's collector and emitter and writes
-    each one's greatest VCE over the run, one row an HBT in netlist order.
-
-    The pass is the deck that ran with its first-pass lines (those naming
-    hbt_scripts, pass.sp or quit) taken out.
-    """
+    each one's greatest VCE over the run, one row an HBT in netlist order."""
     hbts = _run_hbts(folder)
     nodes = sorted({_node(n) for _, c, _, e in hbts for n in (c, e)} - {"0"})
     save = [f"save v({node})" for node in nodes]
@@ -149,74 +178,164 @@ def hbt_scripts(folder):
         emitter = "0" if _node(e) == "0" else f"v({e})"
         vce.append(f"let hbt_vce[{index}] = vecmax({collector}-{emitter})")
     vce += ["setplot new", "let vce_max = tran1.hbt_vce", "wrdata hbt_vce.txt vce_max"]
-    lines, opened, closed = [], False, False
-    for line in (folder / "run.sp").read_text().splitlines():
-        word = line.strip().lower()
-        if "hbt_scripts" in word or "pass.sp" in word or word == "quit":
-            continue
-        if word.startswith(".endc") and opened and not closed:
-            lines += vce
-            closed = True
-        lines.append(line)
-        if word.startswith(".control") and not opened:
-            lines += save
-            opened = True
-    if not (opened and closed):
-        raise BenchDataError("run.sp holds no control block")
-    (folder / "pass.sp").write_text("\n".join(lines) + "\n")
+    (folder / "pass.sp").write_text(second_pass(folder, before_end=vce, after_start=save))
     return {}
 
 
-def run_vce_max(folder):
+# The follower loop is broken at M7's gate. A huge inductor keeps the gate at
+# n7 for DC, and a huge capacitor drives it from an ac source.
+LOOP_CELL = "power_detector"
+LOOP_DEVICE = "xm7"
+LOOP_BREAK = ["Lloop_break {node} loop_gate 1e9", "Cloop_drive loop_gate loop_drive 1",
+              "Vloop_drive loop_drive {ground} dc 0 ac 1"]
+
+
+def open_loop(text, cell, device, ground="vss"):
+    """Cell text with device's gate (its second node) moved to loop_gate, fed
+    from the old gate node for DC and from an ac source above it."""
+    lines, inside, cut = [], False, None
+    for line in text.splitlines():
+        words = line.split()
+        lower = [w.lower() for w in words]
+        if lower[:2] == [".subckt", cell]:
+            inside = True
+        elif inside and lower and lower[0].startswith(".ends"):
+            if cut is not None:
+                lines += [entry.format(node=cut, ground=ground) for entry in LOOP_BREAK]
+            inside = False
+        elif inside and lower and lower[0] == device:
+            if cut is not None:
+                raise BenchDataError(f"{device} twice in {cell}")
+            if len(words) < 3:
+                raise BenchDataError(f"{device} in {cell} has no gate on its first line")
+            cut = words[2]
+            words[2] = "loop_gate"
+            line = " ".join(words)
+        lines.append(line)
+    if cut is None:
+        raise BenchDataError(f"no {device} in {cell}")
+    return "\n".join(lines) + "\n"
+
+
+def loop_scripts(folder):
+    """Second-pass deck open.sp on cells with the detector loop broken."""
+    text = (folder / "cells.spice")
+    if not text.is_file():
+        raise BenchDataError(f"missing netlist {text}")
+    (folder / "open_cells.spice").write_text(open_loop(text.read_text(), LOOP_CELL, LOOP_DEVICE))
+    (folder / "open.sp").write_text(second_pass(folder, include="open_cells.spice"))
+    return {}
+
+
+def run_vce_max(folder, bench, within=None):
+    """Greatest VCE of the second pass over every HBT, and over those whose
+    path holds within."""
     hbts = _run_hbts(folder)
     _, values = read_real(folder / "hbt_vce.txt", 1)
-    value, name = figures.greatest_vce(values[:, 0], [path for path, *_ in hbts])
-    print(f"testmode: greatest VCE {value:.4f} V at {name}", file=sys.stderr)
-    return value
+    names = [path for path, *_ in hbts]
+    value, name = figures.greatest_vce(values[:, 0], names)
+    print(f"{bench}: greatest VCE {value:.4f} V at {name}", file=sys.stderr)
+    found = [value]
+    if within is not None:
+        chosen = [k for k, path in enumerate(names) if within in path]
+        if not chosen:
+            raise BenchDataError(f"no HBT under {within}")
+        part, name = figures.greatest_vce(values[chosen, 0], [names[k] for k in chosen])
+        print(f"{bench}: greatest VCE under {within} {part:.4f} V at {name}", file=sys.stderr)
+        found.append(part)
+    return found
 
 
-# each window ends just before the code pins change, or at the end of the run
-CHANNEL_WINDOWS = {TOP_CODE: 40.0e-9, 0: 48.0e-9}
+# ----------------------------------------------------------------------------
+# Power-up
+# ----------------------------------------------------------------------------
+
+# columns of powerup.txt and rows of op.txt, as the deck writes them
+POWERUP_NODES = ("iref", "vb1", "vcas1", "vtail1", "vb2", "vcas2", "vtail2", "vloc", "vmf", "gr", "det_out")
+DETECTOR = "xrf.xdet."
+
+
+def powerup(folder):
+    """Time from the start of the ramp at which each node comes for good
+    within 1 % of the operating point, and the greatest VCE of the run."""
+    folder = Path(folder)
+    time, values = read_real(folder / "powerup.txt", len(POWERUP_NODES))
+    _, final = read_real(folder / "op.txt", 1)
+    if final.shape[0] != len(POWERUP_NODES):
+        raise BenchDataError(f"op.txt holds {final.shape[0]} values for {len(POWERUP_NODES)} nodes")
+    result = {}
+    for index, node in enumerate(POWERUP_NODES):
+        try:
+            settled = transient.settle_to(time, values[:, index], final[index, 0])
+        except ValueError as error:
+            raise BenchDataError(f"{node}: {error}")
+        result[f"settle_ns_{node}"] = 1e9 * settled
+    result["settle_ns_max"] = max(result.values())
+    result["vce_max_v"], result["det_vce_max_v"] = run_vce_max(folder, "powerup", DETECTOR)
+    return result
+
+
+# ----------------------------------------------------------------------------
+# Detector follower loop
+# ----------------------------------------------------------------------------
+
+def det_loop(folder):
+    frequency, values = read_complex(Path(folder) / "loop.txt", 1)
+    result = transient.loop_margins(frequency, values[:, 0])
+    if "phase_margin_deg" not in result:
+        print(f"det_loop: the loop gain never reaches 0 dB (at most {result['peak_gain_db']:.2f} dB), "
+              "so no phase margin is printed", file=sys.stderr)
+    return result
+
+
+# each window ends just before the code pins change, or at the end of the run;
+# each gain is read again over the window that ends EARLIER sooner
+CHANNEL_WINDOWS = {TOP_CODE: 6.0e-9, 0: 14.0e-9}
+EARLIER = 0.6e-9
+TOP_WINDOW = (6.0e-9 - 8 / TONE, 6.0e-9)
 
 # the source EMF of the -40 dBm tone is 8.9 mV; far less means no tone in the window
 LEAST_EMF = 1e-3
 
-
-# bias nodes as the deck writes them, and the window that gives each final value;
-# tail1 and tail2 are each stage's supply-coil currents, its tail current at the top code
-BIAS_NODES = ("iref", "vb1", "vcas1", "vtail1", "vb2", "vcas2", "vtail2", "tail1", "tail2")
-BIAS_FINAL = (39.4e-9, 40.0e-9)
-BIAS_CURRENTS = ("iref", "tail1", "tail2")
+# bias nodes as the deck writes them
+BIAS_NODES = ("vb1", "vcas1", "vtail1", "vb2", "vcas2", "vtail2")
 
 
-def bias_settling(folder):
-    """Power-up settling time of each bias node to 1 % of its final value, in ns.
+def channel_gain(time, values, end):
+    keep = time <= end * (1 + 1e-9)
+    out, emf = _tone_pair(time[keep], values[keep], 8)
+    if emf < LEAST_EMF:
+        raise BenchDataError(f"no tone in the window ending at {end * 1e9:g} ns")
+    if out <= 0:
+        raise BenchDataError(f"no output tone in the window ending at {end * 1e9:g} ns")
+    # the 100 ohm load and the 100 ohm source: 6 dB between EMF and matched input
+    return 20 * np.log10(2 * out / emf)
 
-    bias_settle_ns is the latest of the reference and the two tail currents.
-    """
+
+def bias_shift(folder):
+    """Greatest move of a bias node over the top-code window from the
+    operating point that the run starts at, in percent."""
     time, values = read_real(Path(folder) / "bias.txt", len(BIAS_NODES))
-    result = {}
-    for index, node in enumerate(BIAS_NODES):
-        result[f"settle_ns_{node}"] = 1e9 * figures.settling_time(time, values[:, index], *BIAS_FINAL)
-    result["bias_settle_ns"] = max(result[f"settle_ns_{node}"] for node in BIAS_CURRENTS)
-    return result
+    window = (time >= TOP_WINDOW[0]) & (time <= TOP_WINDOW[1])
+    if time[0] != 0 or not np.any(window):
+        raise BenchDataError("bias.txt does not cover the operating point and the top-code window")
+    start = values[0]
+    if np.any(start == 0):
+        raise BenchDataError("a bias node starts at zero")
+    shift = 100 * np.abs(values[window] - start).max(axis=0) / np.abs(start)
+    return {"bias_shift_max_pct": shift.max()}
 
 
 def channel(folder):
     require_files(folder, "*.txt", ["channel.txt", "bias.txt"])
     time, values = read_real(Path(folder) / "channel.txt", 2)
-    gains = {}
+    gains, moves = {}, {}
     for code, end in CHANNEL_WINDOWS.items():
-        keep = time <= end * (1 + 1e-9)
-        out, emf = _tone_pair(time[keep], values[keep], 8)
-        if emf < LEAST_EMF:
-            raise BenchDataError(f"no tone in the window ending at {end * 1e9:g} ns")
-        if out <= 0:
-            raise BenchDataError(f"no output tone in the window ending at {end * 1e9:g} ns")
-        # the 100 ohm load and the 100 ohm source: 6 dB between EMF and matched input
-        gains[code] = 20 * np.log10(2 * out / emf)
-    result = {"gain_top_db": gains[TOP_CODE], "gain_range_db": gains[TOP_CODE] - gains[0]}
-    result.update(bias_settling(folder))
+        gains[code] = channel_gain(time, values, end)
+        moves[code] = gains[code] - channel_gain(time, values, end - EARLIER)
+    result = {"gain_top_db": gains[TOP_CODE], "gain_range_db": gains[TOP_CODE] - gains[0],
+              "gain_move_top_db": moves[TOP_CODE], "gain_move_low_db": moves[0]}
+    result.update(bias_shift(folder))
     return result
 
 
@@ -256,7 +375,7 @@ def dc(folder):
 
 
 BENCHES = {"dc": dc, "sparam": sparam, "codes": codes, "p1db": p1db, "testmode": testmode, "channel": channel,
-           "hbt_scripts": hbt_scripts}
+           "powerup": powerup, "det_loop": det_loop, "hbt_scripts": hbt_scripts, "loop_scripts": loop_scripts}
 
 
 def main(argv=None):

@@ -276,52 +276,69 @@ def test_limiter_answer_is_the_hand_value():
 # Whole channel
 # ----------------------------------------------------------------------------
 
-def write_channel(path, top_gain_db, low_gain_db, tone=True, output=True):
-    time = np.arange(0, 48e-9 + 1e-15, 2.5e-12)
+def write_channel(path, top_gain_db, low_gain_db, tone=True, output=True, early_top_db=None):
+    """The deck's stimulus with a known gain, the top code's gain being
+    early_top_db before 5.4 ns where given."""
+    time = np.arange(0, 14e-9 + 1e-15, 2.5e-12)
     emf_peak = np.sqrt(0.8 * 1e-4) if tone else 0.0
-    gate = ((time > 30.1e-9) & (time < 40e-9)) | (time > 43.1e-9)
+    gate = ((time > 2.1e-9) & (time < 6e-9)) | (time > 9.1e-9)
     emf = emf_peak * np.sin(2 * np.pi * 14e9 * time) * gate
-    gain = np.where(time < 40.05e-9, 10 ** (top_gain_db / 20), 10 ** (low_gain_db / 20))
+    gain = np.where(time < 6.05e-9, 10 ** (top_gain_db / 20), 10 ** (low_gain_db / 20))
+    if early_top_db is not None:
+        gain = np.where(time < 5.4e-9, 10 ** (early_top_db / 20), gain)
     # EMF to matched input is half, and the output follows the input
     out = gain * emf / 2 * output
     path.write_text("".join(f"{t:.6e} {o:.8e} {t:.6e} {e:.8e}\n" for t, o, e in zip(time, out, emf)))
 
 
-def write_bias(path, time_constants):
-    """Bias nodes rising from zero as 1 - exp(-t / tau), one a time constant."""
-    time = np.arange(0, 48e-9 + 1e-15, 2.5e-12)
-    columns = [1.2 * (1 - np.exp(-time / tau)) for tau in time_constants]
+def write_bias(path, shifts=None):
+    """Six bias nodes at 1.2 V, node k moved by shifts[k] percent from 5 ns on."""
+    time = np.arange(0, 14e-9 + 1e-15, 1e-11)
+    columns = []
+    for node in range(6):
+        share = (shifts or {}).get(node, 0.0) / 100
+        columns.append(np.where(time >= 5e-9, 1.2 * (1 + share), 1.2))
     path.write_text("".join(" ".join(f"{t:.6e} {c[k]:.8e}" for c in columns) + "\n"
                             for k, t in enumerate(time)))
 
 
-BIAS_TAUS = [0.2e-9, 0.5e-9, 1e-9, 1e-9, 3e-9, 1e-9, 1e-9, 2e-9, 0.5e-9]
-
-
 def test_channel_gains_of_a_known_record(tmp_path, capsys):
     write_channel(tmp_path / "channel.txt", 21.5, 4.0)
-    write_bias(tmp_path / "bias.txt", BIAS_TAUS)
+    write_bias(tmp_path / "bias.txt")
     code, values, _ = run_post("channel", tmp_path, capsys)
     assert code == 0
     assert values["gain_top_db"] == pytest.approx(21.5, abs=0.01)
     assert values["gain_range_db"] == pytest.approx(17.5, abs=0.01)
-    # within 1 % after tau ln 100: 13.816 ns for 3 ns, 9.210 ns for 2 ns, 2.303 ns for
-    # 0.5 ns and 0.921 ns for 0.2 ns; vb2 is a bias node, not a current
-    assert values["bias_settle_ns"] == pytest.approx(9.210, abs=0.005)
-    assert values["settle_ns_tail1"] == pytest.approx(9.210, abs=0.005)
-    assert values["settle_ns_vb2"] == pytest.approx(13.816, abs=0.005)
-    assert values["settle_ns_vb1"] == pytest.approx(2.303, abs=0.005)
-    assert values["settle_ns_iref"] == pytest.approx(0.921, abs=0.005)
+    assert values["gain_move_top_db"] == pytest.approx(0.0, abs=0.01)
+    assert values["gain_move_low_db"] == pytest.approx(0.0, abs=0.01)
+    assert values["bias_shift_max_pct"] == pytest.approx(0.0, abs=1e-6)
 
 
-def test_channel_bias_that_starts_settled_fails(tmp_path, capsys):
+def test_channel_shows_a_top_gain_still_rising(tmp_path, capsys):
+    write_channel(tmp_path / "channel.txt", 21.5, 4.0, early_top_db=21.0)
+    write_bias(tmp_path / "bias.txt")
+    code, values, _ = run_post("channel", tmp_path, capsys)
+    assert code == 0
+    assert values["gain_top_db"] == pytest.approx(21.5, abs=0.01)
+    assert values["gain_move_top_db"] == pytest.approx(0.5, abs=0.01)
+
+
+@pytest.mark.parametrize("shifts", [{1: -2.0, 4: 0.5}, {1: 0.5, 4: -2.0}])
+def test_channel_bias_shift_is_the_worst_node_in_both_orders(tmp_path, capsys, shifts):
     write_channel(tmp_path / "channel.txt", 21.5, 4.0)
-    # every node already at its final value, as from an operating point
-    (tmp_path / "bias.txt").write_text("".join(" ".join([f"{t:.6e} 1.2"] * 9) + "\n"
-                                               for t in np.arange(0, 48e-9, 1e-10)))
+    write_bias(tmp_path / "bias.txt", shifts)
+    code, values, _ = run_post("channel", tmp_path, capsys)
+    assert code == 0
+    assert values["bias_shift_max_pct"] == pytest.approx(2.0, abs=1e-4)
+
+
+def test_channel_bias_from_zero_fails(tmp_path, capsys):
+    write_channel(tmp_path / "channel.txt", 21.5, 4.0)
+    (tmp_path / "bias.txt").write_text("".join(" ".join([f"{t:.6e} 0"] * 6) + "\n"
+                                               for t in np.arange(0, 14e-9, 1e-10)))
     code, values, err = run_post("channel", tmp_path, capsys)
     assert (code, values) == (1, {})
-    assert "settling band" in err
+    assert "starts at zero" in err
 
 
 def test_channel_refuses_a_missing_bias_file(tmp_path, capsys):
@@ -333,7 +350,7 @@ def test_channel_refuses_a_missing_bias_file(tmp_path, capsys):
 
 def test_channel_without_a_tone_fails(tmp_path, capsys):
     write_channel(tmp_path / "channel.txt", 21.5, 4.0, tone=False)
-    write_bias(tmp_path / "bias.txt", BIAS_TAUS)
+    write_bias(tmp_path / "bias.txt")
     code, values, err = run_post("channel", tmp_path, capsys)
     assert (code, values) == (1, {})
     assert "no tone" in err
@@ -341,7 +358,7 @@ def test_channel_without_a_tone_fails(tmp_path, capsys):
 
 def test_channel_without_an_output_fails(tmp_path, capsys):
     write_channel(tmp_path / "channel.txt", 21.5, 4.0, output=False)
-    write_bias(tmp_path / "bias.txt", BIAS_TAUS)
+    write_bias(tmp_path / "bias.txt")
     code, values, err = run_post("channel", tmp_path, capsys)
     assert (code, values) == (1, {})
 

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from licwave import figures, post
+from licwave import figures, post, transient
 from licwave.spdata import BenchDataError
 
 CASES = Path(__file__).parent / "cases" / "testmode"
@@ -81,7 +81,7 @@ def test_greatest_vce_refuses_a_missing_device_and_nan():
 # Run folder
 # ----------------------------------------------------------------------------
 
-def _folder(tmp_path, readings=True, vce=True):
+def _folder(tmp_path, readings=True, vce=True, tone_moves=None):
     for name in ("run.sp", "cells.spice"):
         shutil.copy(CASES / name, tmp_path / name)
     if readings:
@@ -92,7 +92,11 @@ def _folder(tmp_path, readings=True, vce=True):
         tone = zero + 0.0001 + 0.003 * 2.0 ** np.arange(8)
         zero_early = zero.copy()
         zero_early[2] -= 50e-6
-        columns = [zero, tone, after, zero_early, tone, after]
+        # tone_moves gives a code's rise over the last nanosecond, in percent of its reading
+        tone_early = tone.copy()
+        for code, share in (tone_moves or {}).items():
+            tone_early[code] -= share / 100 * 0.003 * 2.0 ** code
+        columns = [zero, tone, after, zero_early, tone_early, after]
         rows = [" ".join(f"{zero[k]} {column[k]}" for column in columns) for k in range(8)]
         (tmp_path / "readings.txt").write_text("\n".join(rows) + "\n")
     if vce:
@@ -108,6 +112,34 @@ def test_testmode_folder(tmp_path):
     assert result["tone_move_uv_code7"] == pytest.approx(0.0, abs=1e-6)
     assert result["baseline_drift_uv_code5"] == pytest.approx(200.0)
     assert result["vce_max_v"] == pytest.approx(1.31)
+    assert result["reading_move_max_pct"] == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("moves", [{7: 3.0, 2: -2.0}, {7: -2.0, 2: 3.0}, {7: 2.0, 2: -3.0}])
+def test_greatest_reading_move_in_both_orders_and_signs(tmp_path, moves):
+    result = post.testmode(_folder(tmp_path, tone_moves=moves))
+    assert result["reading_move_max_pct"] == pytest.approx(3.0, abs=1e-6)
+    assert result["reading_move_pct_code7"] == pytest.approx(moves[7], abs=1e-6)
+    assert result["reading_move_pct_code2"] == pytest.approx(moves[2], abs=1e-6)
+    assert result["reading_move_pct_code4"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_reading_move_of_a_code_7_reading_still_rising():
+    # 7.9 mV over the last nanosecond of a 254.8 mV reading: 3.1 %
+    shares = transient.reading_moves([0.5, 0.5], [0.502, 0.7548], [0.502, 0.7469])
+    assert shares[1] == pytest.approx(3.100, abs=0.001)
+    assert shares[0] == 0
+
+
+def test_reading_move_refuses_a_code_without_a_reading_and_nan():
+    with pytest.raises(ValueError):
+        transient.reading_moves([0.5, 0.5], [0.5, 0.7], [0.5, 0.69])
+    with pytest.raises(ValueError):
+        transient.reading_moves([0.5, 0.5], [0.51, np.nan], [0.51, 0.69])
+    with pytest.raises(ValueError):
+        transient.reading_moves([0.5], [0.51, 0.7], [0.51, 0.69])
+    with pytest.raises(ValueError):
+        transient.greatest_move([])
 
 
 @pytest.mark.parametrize("missing", ["readings", "vce"])
