@@ -3,9 +3,9 @@ licwave channel bench
 * channel.sp   whole channel, top code then lowest code from the pins
 * ============================================================================
 .include $ROOT/spice/licwave.spice
-.options klu
 
-* 200 Newton iterations a gmin step, as testmode.sp, for the operating point
+* 200 Newton iterations a gmin step, as testmode.sp. KLU is left out, as in
+* powerup.sp, because the operating point at slow_cold failed with it.
 .options itl2=200
 
 * -40 dBm available, well inside the linear range

@@ -3,12 +3,15 @@ licwave power-up bench
 * powerup.sp   supplies and reference rising together over 1 us
 * ============================================================================
 .include $ROOT/spice/licwave.spice
-.options klu
+
+* 200 Newton iterations a gmin step, as testmode.sp. KLU is left out: with it
+* the operating point at slow_cold failed in every method down to the
+* transient one, and with the default solver it converges.
 .options itl2=200
 
-* The ramp is the slowest that the operating conditions allow a supply to be
-* faster than. Each source's dc value is the operating point's, which the
-* op below solves on the same netlist before the transient starts from zero.
+* The ramp is the fastest that the operating conditions allow. Each source's
+* dc value is the operating point's, which the op below solves on the same
+* netlist before the transient starts from zero.
 Vdd   vdd       0 dc {vdd}       pwl(0 0 1u {vdd})
 Vdl   vdd_logic 0 dc {vdd_logic} pwl(0 0 1u {vdd_logic})
 Iref  0 iref      dc {iref}      pwl(0 0 1u {iref})

@@ -19,29 +19,30 @@ Iref  0 iref      {iref}
 * ----------------------------------------------------------------------------
 * Register sequence
 * ----------------------------------------------------------------------------
-* Code k is read against the base time B = 31 + 24 k ns. Its sload edge is
-* at B, except code 0, whose load at 8 ns also raises det_en and so gets
-* 23 ns more to settle. The five bits of a load (force, det_en, code MSB
-* first) are clocked in on sclk edges 5.5 to 1.5 ns before its sload edge,
-* while the tone is off. The 1 ns clock is gated only while it is low.
+* Code k is read against its base time B, 18 ns plus the tone of code k - 1
+* after the last one, from 31 ns for code 0. Its sload edge is at B, except
+* code 0, whose load at 8 ns also raises det_en and so gets 23 ns more to
+* settle. The five bits of a load (force, det_en, code MSB first) are
+* clocked in on sclk edges 5.5 to 1.5 ns before its sload edge, while the
+* tone is off. The 1 ns clock is gated only while it is low.
 Vrst  rstd  0 pwl(0 0 2n 0 2.1n {vdd_logic})
 Vfree free  0 pulse(0 {vdd_logic} 0.5n 0.05n 0.05n 0.45n 1n)
-Vbrst burst 0 pwl(0 0 2.1n 0 2.15n 1 7.1n 1 7.15n 0 49.1n 0 49.15n 1 54.1n 1 54.15n 0
-+ 73.1n 0 73.15n 1 78.1n 1 78.15n 0 97.1n 0 97.15n 1 102.1n 1 102.15n 0 121.1n 0 121.15n 1
-+ 126.1n 1 126.15n 0 145.1n 0 145.15n 1 150.1n 1 150.15n 0 169.1n 0 169.15n 1 174.1n 1
-+ 174.15n 0 193.1n 0 193.15n 1 198.1n 1 198.15n 0)
+Vbrst burst 0 pwl(0 0 2.1n 0 2.15n 1 7.1n 1 7.15n 0 53.1n 0 53.15n 1 58.1n 1 58.15n 0 81.1n 0
++ 81.15n 1 86.1n 1 86.15n 0 109.1n 0 109.15n 1 114.1n 1 114.15n 0 137.1n 0 137.15n 1 142.1n 1
++ 142.15n 0 165.1n 0 165.15n 1 170.1n 1 170.15n 0 193.1n 0 193.15n 1 198.1n 1 198.15n 0 223.1n 0
++ 223.15n 1 228.1n 1 228.15n 0)
 Bclk  clkd  0 v = v(free)*v(burst)
-Vld   loadd 0 pwl(0 0 8n 0 8.05n {vdd_logic} 9n {vdd_logic} 9.05n 0
-+ 55n 0 55.05n {vdd_logic} 56n {vdd_logic} 56.05n 0 79n 0 79.05n {vdd_logic} 80n {vdd_logic} 80.05n 0
-+ 103n 0 103.05n {vdd_logic} 104n {vdd_logic} 104.05n 0 127n 0 127.05n {vdd_logic} 128n {vdd_logic} 128.05n 0
-+ 151n 0 151.05n {vdd_logic} 152n {vdd_logic} 152.05n 0 175n 0 175.05n {vdd_logic} 176n {vdd_logic} 176.05n 0
-+ 199n 0 199.05n {vdd_logic} 200n {vdd_logic} 200.05n 0)
+Vld   loadd 0 pwl(0 0 8n 0 8.05n {vdd_logic} 9n {vdd_logic} 9.05n 0 59n 0 59.05n {vdd_logic}
++ 60n {vdd_logic} 60.05n 0 87n 0 87.05n {vdd_logic} 88n {vdd_logic} 88.05n 0 115n 0
++ 115.05n {vdd_logic} 116n {vdd_logic} 116.05n 0 143n 0 143.05n {vdd_logic} 144n {vdd_logic}
++ 144.05n 0 171n 0 171.05n {vdd_logic} 172n {vdd_logic} 172.05n 0 199n 0 199.05n {vdd_logic}
++ 200n {vdd_logic} 200.05n 0 229n 0 229.05n {vdd_logic} 230n {vdd_logic} 230.05n 0)
 * bit i of a load is held from i - 6 to i - 5 ns about its sload edge
-Vdat  datad 0 pwl(0 0 2n 0 2.05n 1 4n 1 4.05n 0 49n 0 49.05n 1 51n 1 51.05n 0 53n 0
-+ 53.05n 1 54n 1 54.05n 0 73n 0 73.05n 1 75n 1 75.05n 0 76n 0 76.05n 1 77n 1 77.05n 0
-+ 97n 0 97.05n 1 99n 1 99.05n 0 100n 0 100.05n 1 102n 1 102.05n 0 121n 0 121.05n 1
-+ 124n 1 124.05n 0 145n 0 145.05n 1 148n 1 148.05n 0 149n 0 149.05n 1 150n 1 150.05n 0
-+ 169n 0 169.05n 1 173n 1 173.05n 0 193n 0 193.05n 1 198n 1 198.05n 0)
+Vdat  datad 0 pwl(0 0 2n 0 2.05n 1 4n 1 4.05n 0 53n 0 53.05n 1 55n 1 55.05n 0 57n 0 57.05n 1 58n 1
++ 58.05n 0 81n 0 81.05n 1 83n 1 83.05n 0 84n 0 84.05n 1 85n 1 85.05n 0 109n 0 109.05n 1 111n 1
++ 111.05n 0 112n 0 112.05n 1 114n 1 114.05n 0 137n 0 137.05n 1 140n 1 140.05n 0 165n 0 165.05n 1
++ 168n 1 168.05n 0 169n 0 169.05n 1 170n 1 170.05n 0 193n 0 193.05n 1 197n 1 197.05n 0 223n 0
++ 223.05n 1 228n 1 228.05n 0)
 Bdat  datab 0 v = {vdd_logic}*v(datad)
 Rrst  rstd  rst_n 100
 Rclk  clkd  sclk  100
@@ -52,17 +53,18 @@ Rc1   code_in1 0 100
 Rc2   code_in2 0 100
 
 * ----------------------------------------------------------------------------
-* Tone, on from B + 7.5 to B + 13.5 ns
+* Tone, on from B + 7.5 to B + 7.5 + T ns
 * ----------------------------------------------------------------------------
-* The zero-input value is read from B + 7 to B + 7.5 ns, once the code
-* change has settled, and again from B + 23 to B + 23.5 ns, and the tone
-* from B + 13 to B + 13.5 ns, so that a slow drift of the zero-input value
-* cancels in their mean. The same readings 1 ns earlier show how far each
-* one still moves.
-Vgate gate 0 pwl(0 0 38.5n 0 38.55n 1 44.5n 1 44.55n 0 62.5n 0 62.55n 1 68.5n 1 68.55n 0
-+ 86.5n 0 86.55n 1 92.5n 1 92.55n 0 110.5n 0 110.55n 1 116.5n 1 116.55n 0 134.5n 0
-+ 134.55n 1 140.5n 1 140.55n 0 158.5n 0 158.55n 1 164.5n 1 164.55n 0 182.5n 0 182.55n 1
-+ 188.5n 1 188.55n 0 206.5n 0 206.55n 1 212.5n 1 212.55n 0)
+* The tone lasts T = 10 ns at codes 0 to 5 and 12 ns at codes 6 and 7, where
+* det_out settles slowest. The zero-input value is read from B + 7 to
+* B + 7.5 ns, once the code change has settled, and again from B + T + 17 to
+* B + T + 17.5 ns, and the tone over the last 0.5 ns of its T, so that a
+* slow drift of the zero-input value cancels in their mean. The same
+* readings 1 ns earlier show how far each one still moves.
+Vgate gate 0 pwl(0 0 38.5n 0 38.55n 1 48.5n 1 48.55n 0 66.5n 0 66.55n 1 76.5n 1 76.55n 0 94.5n 0
++ 94.55n 1 104.5n 1 104.55n 0 122.5n 0 122.55n 1 132.5n 1 132.55n 0 150.5n 0 150.55n 1 160.5n 1
++ 160.55n 0 178.5n 0 178.55n 1 188.5n 1 188.55n 0 206.5n 0 206.55n 1 218.5n 1 218.55n 0 236.5n 0
++ 236.55n 1 248.5n 1 248.55n 0)
 Bsp   sp 0 v = {emf/2}*sin(2*pi*14e9*time)*v(gate)
 Bsn   sn 0 v = {-emf/2}*sin(2*pi*14e9*time)*v(gate)
 Rp1   sp rf_inp 50
@@ -94,23 +96,26 @@ quit
 
 save v(det_out) v(gate)
 option method=trap
-tran 10p 222.5n 0 100p
+tran 10p 258.5n 0 100p
 wrdata det_out.txt v(det_out)
 
+compose bases values 31e-9 59e-9 87e-9 115e-9 143e-9 171e-9 199e-9 229e-9
+compose tones values 10e-9 10e-9 10e-9 10e-9 10e-9 10e-9 12e-9 12e-9
 foreach code 0 1 2 3 4 5 6 7
-  let base = 31e-9 + 24e-9*$code
+  let base = bases[$code]
+  let tone_end = base + 7.5e-9 + tones[$code]
   let z1 = base + 6e-9
   let z2 = base + 6.5e-9
   let z3 = base + 7e-9
   let z4 = base + 7.5e-9
-  let t1 = base + 12e-9
-  let t2 = base + 12.5e-9
-  let t3 = base + 13e-9
-  let t4 = base + 13.5e-9
-  let a1 = base + 22e-9
-  let a2 = base + 22.5e-9
-  let a3 = base + 23e-9
-  let a4 = base + 23.5e-9
+  let t1 = tone_end - 1.5e-9
+  let t2 = tone_end - 1e-9
+  let t3 = tone_end - 0.5e-9
+  let t4 = tone_end
+  let a1 = tone_end + 8.5e-9
+  let a2 = tone_end + 9e-9
+  let a3 = tone_end + 9.5e-9
+  let a4 = tone_end + 10e-9
   * a failed meas keeps its old value, so an absurd one is set first
   let ze{$code} = 1e3
   let zr{$code} = 1e3
@@ -126,7 +131,7 @@ foreach code 0 1 2 3 4 5 6 7
   meas tran ar{$code} avg v(det_out) from=$&a3 to=$&a4
 end
 let rf_on = 1e3
-meas tran rf_on integ v(gate) from=0 to=222.5n
+meas tran rf_on integ v(gate) from=0 to=258.5n
 
 * the readings go to a plot of their own, where wrdata pairs each with zero
 setplot new
