@@ -6,8 +6,10 @@ licwave testmode bench
 .options klu
 
 * 200 Newton iterations a gmin step in place of 50, because the operating
-* point at slow_cold failed with the shorter steps (convergence note)
-.options itl2=200
+* point at slow_cold failed with the shorter steps (convergence note). On the
+* core as drawn it failed there again in every method, and gmin steps of a
+* factor 5 in place of 10 converge it.
+.options itl2=200 gminfactor=5
 
 * -35 dBm available from the 100 ohm differential source
 .param emf={sqrt(0.8*pwr(10, -35/10))}

@@ -613,3 +613,118 @@ at 5.6 um the follower held 1.419 V and the reading fell to 1.95 mV. RL at
 slow_hot, a least cut of 38.8 %, at most 1.441 V on the follower (slow_cold)
 and 2.6 % overshoot in det_step (same bench, four corners, 2026-12-20). The
 lowest reading keeps only 8 % of margin at slow_hot.
+
+25 Power-up ramp of the channel bench overstressed the input pair
+-----------------------------------------------------------------
+
+The channel bench of note 19 ramped vdd, vdd_logic and iref from zero in
+1 ns, which is no condition of use, and no row read the collector-emitter
+voltage in that run. Its settling figures took each final value from the
+top-code window at 39.4 to 40 ns, so a node still moving there read settled.
+At typical on the extracted core vb1 read settled at 36.8 ns against that
+window (``signoff sim signoff/licwave.toml channel --corner typical`` of
+commit 6db7e1d, 2026-12-21).
+
+The supplies are now stated to rise in 1 us or longer. The channel bench
+starts from its operating point with DC sources, the register in reset until
+1 ns, and reads the top code over the eight periods before 6 ns and the
+lowest code over the eight periods before 14 ns. It prints each gain's move
+from the same reading 0.6 ns earlier and the greatest move of the six
+bias nodes over the top-code window from the operating point that the run
+starts at. Its settling figures moved to the power-up bench, powerup.sp.
+
+powerup.sp ramps vdd, vdd_logic and iref together from zero over 1 us with
+the top code on the pins, the register in reset and no tone, at a 1 ns step
+ceiling for 1.5 us. Each node's final value comes from an ``op`` of the same
+netlist in the same deck, and each settling time is the time from the start
+of the ramp after which the node stays within 1 % of that value. A node that
+starts inside its band or ends outside it fails the run. The deck reruns
+itself with every HBT's collector and emitter saved, as testmode.sp does,
+and prints the greatest VCE of every HBT of the channel over the run
+(vce_max_v, row powerup_vce) and of the detector's own (det_vce_max_v).
+
+With KLU the operating point of both decks failed at slow_cold in dynamic
+and true gmin stepping, in source stepping and in the transient operating
+point (``signoff sim signoff/licwave.toml powerup channel --corner
+slow_cold``, 2026-12-21). With the default solver it converges, so both
+decks leave KLU out.
+
+26 Starting vmf faster overstressed the replica cascode
+-------------------------------------------------------
+
+Every detector sink (QKA, QKB, QBL, QG, QI, QI2) takes vmf, which follows
+vloc through RMF and CMF (84 ns). During a 1 us ramp vmf lags vloc by up to
+0.12 V, so the sinks start late. Two ways to start them sooner were run in
+powerup.sp at slow_cold and fast_cold on 2026-12-21, each by a change to the
+detector's netlist that was not kept:
+
+* CMF at 2.8 pF (43.3 um square), 28 ns with RMF.
+* QG, QI and QI2 on vloc, so that only the sinks that set the rest drop in RL
+  (QKA, QKB, QBL) stay filtered.
+
+The following table gives the detector's greatest VCE over the run, on Q3R
+where no other device is named.
+
+.. list-table:: powerup.sp, det_vce_max_v (V), schematic detector
+   :header-rows: 1
+
+   * - Detector
+     - slow_cold
+     - fast_cold
+   * - as drawn in the schematic
+     - 1.438
+     - 1.339 (QG)
+   * - CMF at 2.8 pF
+     - 1.535
+     - 1.406
+   * - QG, QI, QI2 on vloc
+     - 1.529
+     - 1.397
+
+At 1.6 V of supply the cascode base gr falls as soon as QG conducts, while
+the rest current in RL is still small and holds ld near vdd, so Q3R takes
+the difference. A late QG keeps gr near vdd until the supply is higher. With
+a 1 ns ramp, hand runs of the detector alone put the follower and the pairs
+far above 1.5 V with either change, because every bias is still off in the
+first nanoseconds. vmf is therefore left as it is. The datasheet states the
+1 us ramp, and Q3R keeps 62 mV of margin at slow_cold under it.
+
+27 Test-mode readings still rising at the end of the tone
+---------------------------------------------------------
+
+With 6 ns of tone a code the readings of the top codes still rose over the
+last nanosecond of the tone. testmode.sp now prints each reading's move over
+its last nanosecond as a share of the reading (reading_move_pct_codeK) and
+the greatest in size (reading_move_max_pct, row testmode_settled, at most
+1 %). The following table gives that move before the change, from the
+committed deck of commit 6db7e1d (``signoff sim signoff/licwave.toml
+testmode --corner CORNER``, 2026-12-21, extracted core).
+
+.. list-table:: testmode.sp with 6 ns of tone, move over the last nanosecond (%)
+   :header-rows: 1
+
+   * - Corner
+     - Code 0
+     - Code 5
+     - Code 6
+     - Code 7
+   * - typical
+     - -0.18
+     - 1.22
+     - 2.59
+     - 3.09
+   * - slow_hot
+     - 4.93
+     - 5.13
+     - 6.12
+     - 6.79
+
+At slow_hot a fit of the last 3 ns of each reading to one exponential gave
+time constants of 1.3 to 1.6 ns at codes 0 to 5, 2.0 ns at code 6 and
+2.4 ns at code 7, where the follower and the load node swing furthest. The
+load node's time constant is set by RL (28 kohm), which the lowest reading
+needs, so the tone was lengthened rather than the detector made faster. It
+now lasts 10 ns at codes 0 to 5 and 12 ns at codes 6 and 7, 84 ns in all,
+and the run is 258.5 ns long. The bench's time limit went from 15 to
+30 minutes.
+
