@@ -219,10 +219,10 @@ def open_loop(text, cell, device, ground="vss"):
 
 def loop_scripts(folder):
     """Second-pass deck open.sp on cells with the detector loop broken."""
-    text = (folder / "cells.spice")
-    if not text.is_file():
-        raise BenchDataError(f"missing netlist {text}")
-    (folder / "open_cells.spice").write_text(open_loop(text.read_text(), LOOP_CELL, LOOP_DEVICE))
+    cells = folder / "cells.spice"
+    if not cells.is_file():
+        raise BenchDataError(f"missing netlist {cells}")
+    (folder / "open_cells.spice").write_text(open_loop(cells.read_text(), LOOP_CELL, LOOP_DEVICE))
     (folder / "open.sp").write_text(second_pass(folder, include="open_cells.spice"))
     return {}
 
@@ -287,6 +287,10 @@ def det_loop(folder):
               "so no phase margin is printed", file=sys.stderr)
     return result
 
+
+# ----------------------------------------------------------------------------
+# Whole channel
+# ----------------------------------------------------------------------------
 
 # each window ends just before the code pins change, or at the end of the run;
 # each gain is read again over the window that ends EARLIER sooner

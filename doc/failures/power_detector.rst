@@ -728,3 +728,183 @@ now lasts 10 ns at codes 0 to 5 and 12 ns at codes 6 and 7, 84 ns in all,
 and the run is 258.5 ns long. The bench's time limit went from 15 to
 30 minutes.
 
+28 Follower loop margin
+-----------------------
+
+det_loop.sp holds the detector alone at rest (enabled, no tone, the gain
+stage's output at its DC level through 42 ohm a side, 10 pF on det_out). The
+deck reruns itself on a copy of the detector netlist in which M7's gate is
+moved to a node of its own, fed from n7 through 1 GH for the operating point
+and driven through 1 F by a 1 V ac source. The loop gain is minus v(n7) over
+the gate's voltage from 10 Hz to 100 GHz. The post script prints the gain at
+10 Hz (loop_gain_db), the last frequency where the gain falls through 0 dB
+and the phase margin there (row detector_loop_margin, at least 45 deg), and
+the gain margin where the phase first reaches -180 deg. A loop that never
+reaches 0 dB prints no phase margin, so its row fails as not measured, and
+it then prints the greatest gain (peak_gain_db) and 180 deg plus the phase
+there (peak_phase_margin_deg). The loop gain at rest is only 0.4 to 3.2 dB,
+so it crosses 0 dB before its second pole and the margins are wide.
+
+29 Present figures
+------------------
+
+The figures below come from ``signoff sim signoff/licwave.toml powerup
+det_loop channel testmode det_step --corner typical,slow_cold,slow_hot,fast_cold
+-j 3`` on 2026-12-21 (commit 01bd622), with the core extracted as drawn and
+the detector, gain_switch and the register as schematics. The testmode
+figures come from the same command for testmode alone at commit 0c49f3a,
+because at 01bd622 its operating point at slow_cold failed. Times are wall
+times of one ngspice run on one thread, while other simulations shared the
+8 cores, so they carry some tens of percent of load.
+
+The following table gives the power-up figures. Settling times are counted
+from the start of the 1 us ramp.
+
+.. list-table:: powerup.sp
+   :header-rows: 1
+
+   * - Corner
+     - Greatest VCE (V)
+     - Detector (V)
+     - vb1 (ns)
+     - vmf (ns)
+     - det_out (ns)
+     - Wall time (s)
+   * - typical
+     - 1.217 (Q3R)
+     - 1.217 (Q3R)
+     - 977
+     - 1030
+     - 1216
+     - 116
+   * - slow_cold
+     - 1.438 (Q3R)
+     - 1.438 (Q3R)
+     - 979
+     - 1096
+     - 1390
+     - 319
+   * - slow_hot
+     - 1.141 (Q4)
+     - 1.141 (Q4)
+     - 980
+     - 1093
+     - 1349
+     - 199
+   * - fast_cold
+     - 1.420 (bias_mirror QC2)
+     - 1.339 (QG)
+     - 974
+     - 990
+     - 1124
+     - 196
+
+Every other bias node (iref, vcas1, vtail1, vb2, vcas2, vtail2, vloc, gr)
+comes within 1 % by 996 ns at every corner. det_out follows vmf, because the
+rest drop in RL follows the bleed.
+
+The following table gives the follower loop's figures.
+
+.. list-table:: det_loop.sp
+   :header-rows: 1
+
+   * - Corner
+     - Loop gain at rest (dB)
+     - Crossing (MHz)
+     - Phase margin (deg)
+     - Gain margin (dB)
+   * - typical
+     - 2.41
+     - 63.6
+     - 133.5
+     - 41.5
+   * - slow_cold
+     - 2.44
+     - 63.6
+     - 132.0
+     - 40.8
+   * - slow_hot
+     - 0.44
+     - 15.1
+     - 161.8
+     - none below 100 GHz
+   * - fast_cold
+     - 3.17
+     - 114.5
+     - 121.9
+     - 39.6
+
+Each det_loop run takes about 2 s.
+
+The following table gives the channel figures from the operating point. The
+moves show both readings settled: each gain moves less than 0.01 dB over
+0.6 ns and no bias node leaves its operating point by more than 0.003 %
+over the top-code window.
+
+.. list-table:: channel.sp, -40 dBm at 14 GHz
+   :header-rows: 1
+
+   * - Corner
+     - Top-code gain (dB)
+     - Range (dB)
+     - Wall time (s)
+   * - typical
+     - 20.66
+     - 16.99
+     - 201
+   * - slow_cold
+     - 21.81
+     - 16.96
+     - 246
+   * - slow_hot
+     - 17.14
+     - 17.01
+     - 232
+   * - fast_cold
+     - 24.07
+     - 16.94
+     - 232
+
+From power-up (commit 6db7e1d, 48 ns) the channel bench gave 20.65 dB and
+16.99 dB at typical and took 482 s.
+
+det_step.sp is unchanged and gives the figures below, 8 s a corner.
+
+.. list-table:: det_step.sp
+   :header-rows: 1
+
+   * - Corner
+     - Step (mV)
+     - Overshoot (%)
+     - Rise (ns)
+     - Fall (ns)
+     - enable_vce_v (V)
+     - step_vce_v (V)
+   * - typical
+     - 296.7
+     - 0.65
+     - 5.4
+     - 7.6
+     - 1.204
+     - 1.350
+   * - slow_cold
+     - 232.7
+     - 2.23
+     - 5.0
+     - 7.4
+     - 1.334
+     - 1.450
+   * - slow_hot
+     - 282.8
+     - 1.32
+     - 8.4
+     - 10.2
+     - 1.263
+     - 1.384
+   * - fast_cold
+     - 209.8
+     - 2.59
+     - 3.5
+     - 4.8
+     - 1.179
+     - 1.314
