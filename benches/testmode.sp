@@ -6,11 +6,8 @@ licwave testmode bench
 .options klu
 
 * 200 Newton iterations a gmin step in place of 50, because the operating
-* point at slow_cold failed with the shorter steps (convergence note). On the
-* core as drawn it failed there again in every method. Gmin steps of a
-* factor 7 in place of 10 converge it at all four corners, where factors 3,
-* 4, 5, 6, 8 and 10 each failed at slow_cold or fast_cold.
-.options itl2=200 gminfactor=7
+* point at slow_cold failed with the shorter steps (convergence note)
+.options itl2=200
 
 * -35 dBm available from the 100 ohm differential source
 .param emf={sqrt(0.8*pwr(10, -35/10))}

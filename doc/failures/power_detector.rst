@@ -614,8 +614,8 @@ slow_hot, a least cut of 38.8 %, at most 1.441 V on the follower (slow_cold)
 and 2.6 % overshoot in det_step (same bench, four corners, 2026-12-20). The
 lowest reading keeps only 8 % of margin at slow_hot.
 
-25 Power-up ramp of the channel bench overstressed the input pair
------------------------------------------------------------------
+25 Channel bench judged power-up against its own reading window
+----------------------------------------------------------------
 
 The channel bench of note 19 ramped vdd, vdd_logic and iref from zero in
 1 ns, which is no condition of use, and no row read the collector-emitter
@@ -625,8 +625,8 @@ At typical on the extracted core vb1 read settled at 36.8 ns against that
 window (``signoff sim signoff/licwave.toml channel --corner typical`` of
 commit 6db7e1d, 2026-12-21).
 
-The supplies are now stated to rise in 1 us or longer. The channel bench
-starts from its operating point with DC sources, the register in reset until
+The operating conditions now require the supplies to rise in 1 us or
+longer, and no bench ramps them faster. The channel bench starts from its operating point with DC sources, the register in reset until
 1 ns, and reads the top code over the eight periods before 6 ns and the
 lowest code over the eight periods before 14 ns. It prints each gain's move
 from the same reading 0.6 ns earlier and the greatest move of the six
@@ -686,8 +686,8 @@ the rest current in RL is still small and holds ld near vdd, so Q3R takes
 the difference. A late QG keeps gr near vdd until the supply is higher. With
 a 1 ns ramp, hand runs of the detector alone put the follower and the pairs
 far above 1.5 V with either change, because every bias is still off in the
-first nanoseconds. vmf is therefore left as it is. The datasheet states the
-1 us ramp, and Q3R keeps 62 mV of margin at slow_cold under it.
+first nanoseconds. vmf is therefore left as it is. Under the 1 us ramp of
+the operating conditions Q3R keeps 62 mV of margin at slow_cold.
 
 27 Test-mode readings still rising at the end of the tone
 ---------------------------------------------------------
@@ -722,11 +722,12 @@ testmode --corner CORNER``, 2026-12-21, extracted core).
 At slow_hot a fit of the last 3 ns of each reading to one exponential gave
 time constants of 1.3 to 1.6 ns at codes 0 to 5, 2.0 ns at code 6 and
 2.4 ns at code 7, where the follower and the load node swing furthest. The
-load node's time constant is set by RL (28 kohm), which the lowest reading
-needs, so the tone was lengthened rather than the detector made faster. It
+slow part is most likely the load node, whose resistor RL (28 kohm) the
+lowest reading needs, so the tone was lengthened rather than the detector
+made faster. It
 now lasts 10 ns at codes 0 to 5 and 12 ns at codes 6 and 7, 84 ns in all,
 and the run is 258.5 ns long. The bench's time limit went from 15 to
-30 minutes.
+30 minutes. The figures after the change are in note 29.
 
 28 Follower loop margin
 -----------------------
@@ -743,7 +744,7 @@ the gain margin where the phase first reaches -180 deg. A loop that never
 reaches 0 dB prints no phase margin, so its row fails as not measured, and
 it then prints the greatest gain (peak_gain_db) and 180 deg plus the phase
 there (peak_phase_margin_deg). The loop gain at rest is only 0.4 to 3.2 dB,
-so it crosses 0 dB before its second pole and the margins are wide.
+so it crosses 0 dB at 15 to 115 MHz and the margins are wide.
 
 29 Present figures
 ------------------
@@ -752,10 +753,12 @@ The figures below come from ``signoff sim signoff/licwave.toml powerup
 det_loop channel testmode det_step --corner typical,slow_cold,slow_hot,fast_cold
 -j 3`` on 2026-12-21 (commit 01bd622), with the core extracted as drawn and
 the detector, gain_switch and the register as schematics. The testmode
-figures come from the same command for testmode alone at commit 0c49f3a,
-because at 01bd622 its operating point at slow_cold failed. Times are wall
-times of one ngspice run on one thread, while other simulations shared the
-8 cores, so they carry some tens of percent of load.
+figures at typical, slow_cold and slow_hot come from the same command for
+testmode alone at commit ed15687, whose deck steps gmin by a factor 7, and
+those at fast_cold from commit 01bd622, because neither deck finished at all
+four corners (note 30). Times are wall times of one ngspice run on one
+thread, while other simulations shared the 8 cores, so they carry some tens
+of percent of load.
 
 The following table gives the power-up figures. Settling times are counted
 from the start of the 1 us ramp.
@@ -836,6 +839,49 @@ The following table gives the follower loop's figures.
 
 Each det_loop run takes about 2 s.
 
+The following table gives the test-mode figures with the longer tone
+(rf_time_ns 84). The move is the greatest over the eight codes, in size.
+
+.. list-table:: testmode.sp, -35 dBm at 14 GHz
+   :header-rows: 1
+
+   * - Corner
+     - Least cut (%)
+     - Lowest code (mV)
+     - Greatest move (%)
+     - Greatest VCE (V)
+     - Wall time (s)
+   * - typical
+     - 38.88
+     - 5.36
+     - 0.35 (code 1)
+     - 1.342 (Q4)
+     - 1059
+   * - slow_cold
+     - 39.26
+     - 4.70
+     - 0.25 (code 0)
+     - 1.441 (Q4)
+     - 1055
+   * - slow_hot
+     - 41.74
+     - 2.19
+     - 0.40 (code 0)
+     - 1.361 (Q4)
+     - 994
+   * - fast_cold
+     - 39.28
+     - 6.77
+     - 0.18 (code 5)
+     - 1.432 (bias_mirror)
+     - 1067
+
+With 6 ns of tone (commit 6db7e1d, same command, shared machine) the bench
+took 736 s at typical and 617 s at slow_hot, and the lowest code read
+2.10 mV at slow_hot. The longer tone costs about 45 to 60 % more time and
+gives the lowest code 4 % more reading. At typical the channel bench saves
+about 280 s of that and the power-up bench adds about 120 s.
+
 The following table gives the channel figures from the operating point. The
 moves show both readings settled: each gain moves less than 0.01 dB over
 0.6 ns and no bias node leaves its operating point by more than 0.003 %
@@ -908,3 +954,51 @@ det_step.sp is unchanged and gives the figures below, 8 s a corner.
      - 4.8
      - 1.179
      - 1.314
+
+30 Test-mode operating point at slow_cold
+-----------------------------------------
+
+On the core extracted as drawn, the test-mode deck's operating point at
+slow_cold failed in dynamic and true gmin stepping, in source stepping and in
+the transient operating point (``signoff sim signoff/licwave.toml testmode
+--corner slow_cold``, commit 01bd622, 2026-12-21), as did the power-up and
+channel decks with KLU (note 25). The operating point alone was then run by
+hand at slow_cold and fast_cold, from the deck that signoff wrote, with gmin
+stepped by other factors than ngspice's 10. The following table gives which
+converged.
+
+.. list-table:: Test-mode operating point by gmin factor (hand runs, KLU)
+   :header-rows: 1
+
+   * - Factor
+     - slow_cold
+     - fast_cold
+   * - 3
+     - converged
+     - failed
+   * - 4
+     - failed
+     - converged
+   * - 5
+     - converged
+     - failed
+   * - 6
+     - failed
+     - converged
+   * - 7
+     - converged
+     - converged
+   * - 8
+     - failed
+     - converged
+   * - 10
+     - failed
+     - converged
+
+Factor 5 was run first on the whole bench and its fast_cold run failed the
+same way. With factor 7 the whole bench finished at typical, slow_cold and
+slow_hot, but at fast_cold the transient stopped with a time step too small
+at 60.2 ns, 1.2 ns after code 1 is loaded, on a fixed-cascode unit of the
+gain stage (``X248u0``), where the same deck with factor 10 had finished.
+No factor therefore carries the bench through all four corners, and the
+deck keeps ngspice's factor. The slow_cold test-mode run stays open.
