@@ -613,3 +613,392 @@ at 5.6 um the follower held 1.419 V and the reading fell to 1.95 mV. RL at
 slow_hot, a least cut of 38.8 %, at most 1.441 V on the follower (slow_cold)
 and 2.6 % overshoot in det_step (same bench, four corners, 2026-12-20). The
 lowest reading keeps only 8 % of margin at slow_hot.
+
+25 Channel bench judged power-up against its own reading window
+----------------------------------------------------------------
+
+The channel bench of note 19 ramped vdd, vdd_logic and iref from zero in
+1 ns, which is no condition of use, and no row read the collector-emitter
+voltage in that run. Its settling figures took each final value from the
+top-code window at 39.4 to 40 ns, so a node still moving there read settled.
+At typical on the extracted core vb1 read settled at 36.8 ns against that
+window (``signoff sim signoff/licwave.toml channel --corner typical`` of
+commit 6db7e1d, 2026-12-21).
+
+The operating conditions now require the supplies to rise in 1 us or
+longer, and no bench ramps them faster. The channel bench starts from its operating point with DC sources, the register in reset until
+1 ns, and reads the top code over the eight periods before 6 ns and the
+lowest code over the eight periods before 14 ns. It prints each gain's move
+from the same reading 0.6 ns earlier and the greatest move of the six
+bias nodes over the top-code window from the operating point that the run
+starts at. Its settling figures moved to the power-up bench, powerup.sp.
+
+powerup.sp ramps vdd, vdd_logic and iref together from zero over 1 us with
+the top code on the pins, the register in reset and no tone, at a 1 ns step
+ceiling for 1.5 us. Each node's final value comes from an ``op`` of the same
+netlist in the same deck, and each settling time is the time from the start
+of the ramp after which the node stays within 1 % of that value. A node that
+starts inside its band or ends outside it fails the run. The deck reruns
+itself with every HBT's collector and emitter saved, as testmode.sp does,
+and prints the greatest VCE of every HBT of the channel over the run
+(vce_max_v, row powerup_vce) and of the detector's own (det_vce_max_v).
+
+With KLU the operating point of both decks failed at slow_cold in dynamic
+and true gmin stepping, in source stepping and in the transient operating
+point (``signoff sim signoff/licwave.toml powerup channel --corner
+slow_cold``, 2026-12-21). With the default solver it converges, so both
+decks leave KLU out.
+
+26 Starting vmf faster overstressed the replica cascode
+-------------------------------------------------------
+
+Every detector sink (QKA, QKB, QBL, QG, QI, QI2) takes vmf, which follows
+vloc through RMF and CMF (84 ns). During a 1 us ramp vmf lags vloc by up to
+0.12 V, so the sinks start late. Two ways to start them sooner were run in
+powerup.sp at slow_cold and fast_cold on 2026-12-21, each by a change to the
+detector's netlist that was not kept:
+
+* CMF at 2.8 pF (43.3 um square), 28 ns with RMF.
+* QG, QI and QI2 on vloc, so that only the sinks that set the rest drop in RL
+  (QKA, QKB, QBL) stay filtered.
+
+The following table gives the detector's greatest VCE over the run, on Q3R
+where no other device is named.
+
+.. list-table:: powerup.sp, det_vce_max_v (V), schematic detector
+   :header-rows: 1
+
+   * - Detector
+     - slow_cold
+     - fast_cold
+   * - as drawn in the schematic
+     - 1.438
+     - 1.339 (QG)
+   * - CMF at 2.8 pF
+     - 1.535
+     - 1.406
+   * - QG, QI, QI2 on vloc
+     - 1.529
+     - 1.397
+
+At 1.6 V of supply the cascode base gr falls as soon as QG conducts, while
+the rest current in RL is still small and holds ld near vdd, so Q3R takes
+the difference. A late QG keeps gr near vdd until the supply is higher. With
+a 1 ns ramp, hand runs of the detector alone put the follower and the pairs
+far above 1.5 V with either change, because every bias is still off in the
+first nanoseconds. vmf is therefore left as it is. Under the 1 us ramp of
+the operating conditions Q3R keeps 62 mV of margin at slow_cold.
+
+27 Test-mode readings still rising at the end of the tone
+---------------------------------------------------------
+
+With 6 ns of tone a code the readings of the top codes still rose over the
+last nanosecond of the tone. testmode.sp now prints each reading's move over
+its last nanosecond as a share of the reading (reading_move_pct_codeK) and
+the greatest in size (reading_move_max_pct, row testmode_settled, at most
+1 %). The following table gives that move before the change, from the
+committed deck of commit 6db7e1d (``signoff sim signoff/licwave.toml
+testmode --corner CORNER``, 2026-12-21, extracted core).
+
+.. list-table:: testmode.sp with 6 ns of tone, move over the last nanosecond (%)
+   :header-rows: 1
+
+   * - Corner
+     - Code 0
+     - Code 5
+     - Code 6
+     - Code 7
+   * - typical
+     - -0.18
+     - 1.22
+     - 2.59
+     - 3.09
+   * - slow_hot
+     - 4.93
+     - 5.13
+     - 6.12
+     - 6.79
+
+At slow_hot a fit of the last 3 ns of each reading to one exponential gave
+time constants of 1.3 to 1.6 ns at codes 0 to 5, 2.0 ns at code 6 and
+2.4 ns at code 7, where the follower and the load node swing furthest. The
+slow part is most likely the load node, whose resistor RL (28 kohm) the
+lowest reading needs, so the tone was lengthened rather than the detector
+made faster. It
+now lasts 10 ns at codes 0 to 5 and 12 ns at codes 6 and 7, 84 ns in all,
+and the run is 258.5 ns long. The bench's time limit went from 15 to
+30 minutes. The figures after the change are in note 29.
+
+28 Follower loop margin
+-----------------------
+
+det_loop.sp holds the detector alone at rest (enabled, no tone, the gain
+stage's output at its DC level through 42 ohm a side, 10 pF on det_out). The
+deck reruns itself on a copy of the detector netlist in which M7's gate is
+moved to a node of its own, fed from n7 through 1 GH for the operating point
+and driven through 1 F by a 1 V ac source. The loop gain is minus v(n7) over
+the gate's voltage from 10 Hz to 100 GHz. The post script prints the gain at
+10 Hz (loop_gain_db), the last frequency where the gain falls through 0 dB
+and the phase margin there (row detector_loop_margin, at least 45 deg), and
+the gain margin where the phase first reaches -180 deg. A loop that never
+reaches 0 dB prints no phase margin, so its row fails as not measured, and
+it then prints the greatest gain (peak_gain_db) and 180 deg plus the phase
+there (peak_phase_margin_deg). The loop gain at rest is only 0.4 to 3.2 dB,
+so it crosses 0 dB at 15 to 115 MHz and the margins are wide.
+
+29 Present figures
+------------------
+
+The figures below come from ``signoff sim signoff/licwave.toml powerup
+det_loop channel testmode det_step --corner typical,slow_cold,slow_hot,fast_cold
+-j 3`` on 2026-12-21 (commit 01bd622), with the core extracted as drawn and
+the detector, gain_switch and the register as schematics. The testmode
+figures at typical, slow_cold and slow_hot come from the same command for
+testmode alone at commit ed15687, whose deck steps gmin by a factor 7, and
+those at fast_cold from commit 01bd622, because neither deck finished at all
+four corners (note 30). Times are wall times of one ngspice run on one
+thread, while other simulations shared the 8 cores, so they carry some tens
+of percent of load.
+
+The following table gives the power-up figures. Settling times are counted
+from the start of the 1 us ramp.
+
+.. list-table:: powerup.sp
+   :header-rows: 1
+
+   * - Corner
+     - Greatest VCE (V)
+     - Detector (V)
+     - vb1 (ns)
+     - vmf (ns)
+     - det_out (ns)
+     - Wall time (s)
+   * - typical
+     - 1.217 (Q3R)
+     - 1.217 (Q3R)
+     - 977
+     - 1030
+     - 1216
+     - 116
+   * - slow_cold
+     - 1.438 (Q3R)
+     - 1.438 (Q3R)
+     - 979
+     - 1096
+     - 1390
+     - 319
+   * - slow_hot
+     - 1.141 (Q4)
+     - 1.141 (Q4)
+     - 980
+     - 1093
+     - 1349
+     - 199
+   * - fast_cold
+     - 1.420 (bias_mirror QC2)
+     - 1.339 (QG)
+     - 974
+     - 990
+     - 1124
+     - 196
+
+Every other bias node (iref, vcas1, vtail1, vb2, vcas2, vtail2, vloc, gr)
+comes within 1 % by 996 ns at every corner. det_out follows vmf, because the
+rest drop in RL follows the bleed.
+
+The following table gives the follower loop's figures.
+
+.. list-table:: det_loop.sp
+   :header-rows: 1
+
+   * - Corner
+     - Loop gain at rest (dB)
+     - Crossing (MHz)
+     - Phase margin (deg)
+     - Gain margin (dB)
+   * - typical
+     - 2.41
+     - 63.6
+     - 133.5
+     - 41.5
+   * - slow_cold
+     - 2.44
+     - 63.6
+     - 132.0
+     - 40.8
+   * - slow_hot
+     - 0.44
+     - 15.1
+     - 161.8
+     - none below 100 GHz
+   * - fast_cold
+     - 3.17
+     - 114.5
+     - 121.9
+     - 39.6
+
+Each det_loop run takes about 2 s.
+
+The following table gives the test-mode figures with the longer tone
+(rf_time_ns 84). The move is the greatest over the eight codes, in size.
+
+.. list-table:: testmode.sp, -35 dBm at 14 GHz
+   :header-rows: 1
+
+   * - Corner
+     - Least cut (%)
+     - Lowest code (mV)
+     - Greatest move (%)
+     - Greatest VCE (V)
+     - Wall time (s)
+   * - typical
+     - 38.88
+     - 5.36
+     - 0.35 (code 1)
+     - 1.342 (Q4)
+     - 1059
+   * - slow_cold
+     - 39.26
+     - 4.70
+     - 0.25 (code 0)
+     - 1.441 (Q4)
+     - 1055
+   * - slow_hot
+     - 41.74
+     - 2.19
+     - 0.40 (code 0)
+     - 1.361 (Q4)
+     - 994
+   * - fast_cold
+     - 39.28
+     - 6.77
+     - 0.18 (code 5)
+     - 1.432 (bias_mirror)
+     - 1067
+
+With 6 ns of tone (commit 6db7e1d, same command, shared machine) the bench
+took 736 s at typical and 617 s at slow_hot, and the lowest code read
+2.10 mV at slow_hot. The longer tone costs about 45 to 60 % more time and
+gives the lowest code 4 % more reading. At typical the channel bench saves
+about 280 s of that and the power-up bench adds about 120 s.
+
+The following table gives the channel figures from the operating point. The
+moves show both readings settled: each gain moves less than 0.01 dB over
+0.6 ns and no bias node leaves its operating point by more than 0.003 %
+over the top-code window.
+
+.. list-table:: channel.sp, -40 dBm at 14 GHz
+   :header-rows: 1
+
+   * - Corner
+     - Top-code gain (dB)
+     - Range (dB)
+     - Wall time (s)
+   * - typical
+     - 20.66
+     - 16.99
+     - 201
+   * - slow_cold
+     - 21.81
+     - 16.96
+     - 246
+   * - slow_hot
+     - 17.14
+     - 17.01
+     - 232
+   * - fast_cold
+     - 24.07
+     - 16.94
+     - 232
+
+From power-up (commit 6db7e1d, 48 ns) the channel bench gave 20.65 dB and
+16.99 dB at typical and took 482 s.
+
+det_step.sp is unchanged and gives the figures below, 8 s a corner.
+
+.. list-table:: det_step.sp
+   :header-rows: 1
+
+   * - Corner
+     - Step (mV)
+     - Overshoot (%)
+     - Rise (ns)
+     - Fall (ns)
+     - enable_vce_v (V)
+     - step_vce_v (V)
+   * - typical
+     - 296.7
+     - 0.65
+     - 5.4
+     - 7.6
+     - 1.204
+     - 1.350
+   * - slow_cold
+     - 232.7
+     - 2.23
+     - 5.0
+     - 7.4
+     - 1.334
+     - 1.450
+   * - slow_hot
+     - 282.8
+     - 1.32
+     - 8.4
+     - 10.2
+     - 1.263
+     - 1.384
+   * - fast_cold
+     - 209.8
+     - 2.59
+     - 3.5
+     - 4.8
+     - 1.179
+     - 1.314
+
+30 Test-mode operating point at slow_cold
+-----------------------------------------
+
+On the core extracted as drawn, the test-mode deck's operating point at
+slow_cold failed in dynamic and true gmin stepping, in source stepping and in
+the transient operating point (``signoff sim signoff/licwave.toml testmode
+--corner slow_cold``, commit 01bd622, 2026-12-21), as did the power-up and
+channel decks with KLU (note 25). The operating point alone was then run by
+hand at slow_cold and fast_cold, from the deck that signoff wrote, with gmin
+stepped by other factors than ngspice's 10. The following table gives which
+converged.
+
+.. list-table:: Test-mode operating point by gmin factor (hand runs, KLU)
+   :header-rows: 1
+
+   * - Factor
+     - slow_cold
+     - fast_cold
+   * - 3
+     - converged
+     - failed
+   * - 4
+     - failed
+     - converged
+   * - 5
+     - converged
+     - failed
+   * - 6
+     - failed
+     - converged
+   * - 7
+     - converged
+     - converged
+   * - 8
+     - failed
+     - converged
+   * - 10
+     - failed
+     - converged
+
+Factor 5 was run first on the whole bench and its fast_cold run failed the
+same way. With factor 7 the whole bench finished at typical, slow_cold and
+slow_hot, but at fast_cold the transient stopped with a time step too small
+at 60.2 ns, 1.2 ns after code 1 is loaded, on a fixed-cascode unit of the
+gain stage (``X248u0``), where the same deck with factor 10 had finished.
+No factor therefore carries the bench through all four corners, and the
+deck keeps ngspice's factor. The slow_cold test-mode run stays open.
