@@ -751,8 +751,8 @@ so it crosses 0 dB at 15 to 115 MHz and the margins are wide.
 
 The figures below come from ``signoff sim signoff/licwave.toml powerup
 det_loop channel testmode det_step --corner typical,slow_cold,slow_hot,fast_cold
--j 3`` on 2026-12-21 (commit 01bd622), with the core extracted as drawn and
-the detector, gain_switch and the register as schematics. The testmode
+-j 3`` on 2026-12-21 (commit 01bd622), with the core extracted as drawn, the
+gain switch extracted and the detector and the register as schematics. The testmode
 figures at typical, slow_cold and slow_hot come from the same command for
 testmode alone at commit ed15687, whose deck steps gmin by a factor 7, and
 those at fast_cold from commit 01bd622, because neither deck finished at all
@@ -1001,4 +1001,10 @@ slow_hot, but at fast_cold the transient stopped with a time step too small
 at 60.2 ns, 1.2 ns after code 1 is loaded, on a fixed-cascode unit of the
 gain stage (``X248u0``), where the same deck with factor 10 had finished.
 No factor therefore carries the bench through all four corners, and the
-deck keeps ngspice's factor. The slow_cold test-mode run stays open.
+deck keeps ngspice's factor.
+
+These runs simulated the extracted gain switch. The channel's configuration
+now keeps the gain switch's schematic (the convergence note, section 11),
+and with it the test-mode operating point at slow_cold converges with
+ngspice's factor (``signoff sim signoff/licwave.toml testmode --corner
+slow_cold``, 2026-12-21).
