@@ -299,23 +299,26 @@ pin vdd metal3 0 88.0
 pin vss metal1 0 $vss_y
 
 
-# F fixed cascode, 0-6 load-side segment k, a-g dump-side segment k, mirrored p|n
+# F fixed cascode, 0-6 load-side segment k, a-g dump-side segment k, mirrored p|n.
+# Every load-side unit sits in one of four columns a side, so only eight
+# output lines cross the array, and the other columns carry dump units alone.
 set unit_map {
-  5F3FffffffF3F5
-  6a5e665566e5a6
-  gg2c6g44g6c2gg
-  eggd1fggf1dgge
-  446642FF246644
-  eec3dc66cd3cee
-  bbe500bb005ebb
-  Fd31ggddgg13dF
-  515435dd534515
-  26F6f4224f6F62
-  ff53ggffgg35ff
-  ae4gFFeeFFg4ea
-  g666cf55fc666g
+  33ee60gg06ee33
+  5Ffd5gffg5dfF5
+  F4gb54gg45bg4F
+  64ff24dd42ff46
+  15cc16bb61cc51
+  6Fgg65aa56ggF6
+  22eg66dd66ge22
+  56ge66aa66eg65
+  FccfF3ff3FfccF
+  FFeeg2dd2geeFF
+  46ff15ff51ff64
+  44de33gg33ed44
+  65bg05gg50gb56
 }
-set p_columns {0 3 4 7 8 11 12}
+set p_columns {0 2 5 7 9 10 12}
+set out_columns {0 1 4 5 8 9 12 13}
 set pitch_x 7.1
 set pitch_y 7.6
 set columns 14
@@ -401,15 +404,20 @@ for {set col 0} {$col < $columns} {incr col} {
   set side [expr {[lsearch $p_columns $col] >= 0 ? "p" : "n"}]
   set oy [dict get $collector_bus out$side]
   set vy [dict get $collector_bus vdd]
-  wire m5 0.4 [expr {$x + $out_dx}] 1.8 [expr {$x + $out_dx}] [expr {$oy + 0.2}]
-  stack [expr {$x + $out_dx}] $oy 4 5
+  if {[lsearch $out_columns $col] >= 0} {
+    wire m5 0.4 [expr {$x + $out_dx}] 1.8 [expr {$x + $out_dx}] [expr {$oy + 0.2}]
+    stack [expr {$x + $out_dx}] $oy 4 5
+  }
   wire m3 0.4 [expr {$x + $vdd_dx}] 1.8 [expr {$x + $vdd_dx}] [expr {$vy + 0.2}]
 }
 dict for {net by} $collector_bus {
   if {$net eq "vdd"} {
     wire m3 0.6 -1.0 $by [expr {$right + 0.3}] $by
   } else {
-    wire m4 0.6 -1.0 $by [expr {$last + 4.0}] $by
+    set first [lindex [lsort -integer [lmap col $out_columns {
+      expr {([lsearch $p_columns $col] >= 0) == ($net eq "outp") ? $col : 99}
+    }]] 0]
+    wire m4 0.6 [expr {$first * $pitch_x + $out_dx - 0.3}] $by [expr {$last + 4.0}] $by
   }
 }
 
