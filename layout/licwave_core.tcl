@@ -572,7 +572,7 @@ foreach {s sfx} {-1 p 1 n} {
   cmim 12.6 12.6 $x 133
   stack [expr {$x + 1.0}] [lindex $r1 0] 2 6
   wire m6 2.2 [expr {$x + 1.0}] [lindex $r1 0] [expr {$x + 1.0}] 128.0
-  set rs [rppd 20 0.5 [expr {$xc + $s * 36.0}] 146]
+  set rs [rppd 30 0.5 [expr {$xc + $s * 36.0}] 146]
   stack [expr {$x - 1.0}] [lindex $rs 1] 2 5
   wire m5 1.6 [expr {$x - 1.0}] 139.0 [expr {$x - 1.0}] [lindex $rs 1]
   pin tap3$sfx metal5 [expr {$x - 1.0}] 141.0

@@ -9,7 +9,7 @@
 * still rises at 20 GHz, which holds the input match there; the long L11
 * keeps the supply end from shorting the load below 8 GHz. Stage two carries
 * about 73 fF of drawn collector lines a side on top of its devices, and its
-* 10 ohm supply end damps it, so its coils are 0.68 nH in all.
+* 6.7 ohm supply end damps it, so its coils are 0.66 nH in all.
 .subckt licwave_coils l1_outp l1_outn l1_tap1p l1_tap1n l1_tap2p l1_tap2n l1_tap3p l1_tap3n
 + rf_outp rf_outn l2_tap1p l2_tap1n l2_tap2p l2_tap2n l2_tap3p l2_tap3n
 XL13P l1_outp  l1_tap1p coil l=0.9n
@@ -20,10 +20,10 @@ XL12N l1_tap1n l1_tap2n coil l=0.12n
 XL11N l1_tap2n l1_tap3n coil l=4.0n
 
 XL23P rf_outp  l2_tap1p coil l=0.26n
-XL22P l2_tap1p l2_tap2p coil l=0.20n
+XL22P l2_tap1p l2_tap2p coil l=0.18n
 XL21P l2_tap2p l2_tap3p coil l=0.22n
 XL23N rf_outn  l2_tap1n coil l=0.26n
-XL22N l2_tap1n l2_tap2n coil l=0.20n
+XL22N l2_tap1n l2_tap2n coil l=0.18n
 XL21N l2_tap2n l2_tap3n coil l=0.22n
 
 * estimated routes from the core to the coils, 100 um of TopMetal2 at 4 um

@@ -19,7 +19,7 @@ T {530 ohm damps L2 above 35 GHz} 2880 -290 0 0 0.2 0.2 {layer=8}
 T {90 fF DC block} 2880 -410 0 0 0.2 0.2 {layer=8}
 T {60 ohm damps L1 near 20 GHz, 0.65 um long} 2880 -530 0 0 0.2 0.2 {layer=8}
 T {240 fF, L1 resonance Q 0.3} 2880 -650 0 0 0.2 0.2 {layer=8}
-T {supply end 10 ohm, 35 mV, flattens the band at slow_hot} 2880 -770 0 0 0.2 0.2 {layer=8}
+T {supply end 6.7 ohm, 23 mV, damps the 12 GHz peak} 2880 -770 0 0 0.2 0.2 {layer=8}
 T {input bias AC ground, 600 fF} 1245 668 0 0 0.2 0.2 {layer=8}
 T {cascode base AC ground} 1245 848 0 0 0.2 0.2 {layer=8}
 T {tail base AC ground} 1245 1028 0 0 0.2 0.2 {layer=8}
@@ -288,12 +288,12 @@ C {sg13g2_pr/rppd.sym} 2700 -280 2 1 {name=R2P w=1e-6 l=1.78e-6 model=rppd body=
 C {sg13g2_pr/cap_cmim.sym} 2700 -400 2 1 {name=C2P model=cap_cmim w=7.75e-6 l=7.75e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 2700 -520 2 1 {name=R1P w=4e-6 l=0.65e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} 2700 -640 2 1 {name=C1P model=cap_cmim w=12.6e-6 l=12.6e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 2700 -760 0 0 {name=RSP w=20e-6 l=0.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2700 -760 0 0 {name=RSP w=30e-6 l=0.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 3300 -280 2 1 {name=R2N w=1e-6 l=1.78e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} 3300 -400 2 1 {name=C2N model=cap_cmim w=7.75e-6 l=7.75e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 3300 -520 2 1 {name=R1N w=4e-6 l=0.65e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} 3300 -640 2 1 {name=C1N model=cap_cmim w=12.6e-6 l=12.6e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 3300 -760 0 0 {name=RSN w=20e-6 l=0.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3300 -760 0 0 {name=RSN w=30e-6 l=0.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} 1230 620 0 0 {name=CDB model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 1230 800 0 0 {name=CDC model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 1230 980 0 0 {name=CDT model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}

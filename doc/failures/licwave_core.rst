@@ -122,3 +122,110 @@ The last set is the one kept. The ripple target of 2.5 dB is not reached on
 the extracted core (2.80 dB at slow_hot against the 3 dB limit); reaching it
 needs less capacitance on the output lines or a lower damping resistor in the
 gain-stage load, both inside the drawn core.
+
+8 Ripple over the target with every unit drawn
+----------------------------------------------
+
+Signed off with every gain-stage unit its own device, the channel gave a
+ripple of 3.016 dB and a least gain of 15.18 dB at slow_hot (``signoff sim
+signoff/licwave.toml sparam --corner slow_hot``, 2026-12-21, extracted core),
+against the 3 dB limit and the 2.5 dB target. The same deck rerun at the top
+code gave 2.59 dB at fast_cold. Sections 9 to 11 record the three attempts.
+Their intermediate figures come from the sparam bench's deck rerun at the top
+code, with the coil values and the supply-end resistor altered in the deck
+(band 8 to 20 GHz, 0.5 GHz steps, the bench's own grid), on the extracted core
+of each attempt, 2026-12-21. At the starting point this rerun gave exactly
+the bench's 15.181 dB and 3.016 dB.
+
+9 Load-side units gathered into four columns
+--------------------------------------------
+
+The array's output lines ran up every column, seven a side, because each
+column held load-side and dump-side units of one side. The load-side units
+(49 a side) now fill four columns a side, with three dump units among them,
+and the other three columns a side hold dump units alone and carry no output
+line. The map keeps the 13 by 14 array, 91 units a side, the row-end dummies,
+mirrored rows, a row centroid of exactly 6 for every segment half and a
+column centroid within 0.5 of the centre, as before. Extraction gives
+rf_outp 73 fF in place of 90 fF (vss 32 fF, the cascode emitter node 12 fF,
+the segment lines 15 fF, vdd 5.7 fF and rf_outn 5.2 fF). Most of what is
+left goes with the 49 collectors and their via stacks, so it does not fall
+with the line length.
+
+The core bench gave 15.97 dB at slow_hot in place of 15.54 dB (``signoff run
+signoff/licwave_core.toml``, 2026-12-21, SIGNOFF PASS). At the top code, with
+the coils unchanged, the ripple became 2.65 dB at slow_hot and 2.87 dB at
+fast_cold, where the 8 GHz edge is the low one.
+
+10 Gain-stage coils alone
+-------------------------
+
+A grid of the gain-stage coils on the core of section 9 (L23 0.26, 0.30 and
+0.34 nH, L22 0.18 and 0.22 nH, L21 0.18, 0.22 and 0.26 nH) found no set under
+2.5 dB at both corners. Longer coils lift the 8 GHz edge at fast_cold and
+lower the 20 GHz edge at slow_hot. The set with the lowest ripple at
+slow_hot (the coils unchanged, 2.65 dB) left fast_cold at 2.87 dB, and the
+best balance (L21 0.22 nH) gave 2.79 dB at slow_hot and 2.30 dB at fast_cold.
+Halving the damping resistor R1 (30 ohm) on top of it did not help at
+slow_hot (2.78 to 3.14 dB over four coil sets).
+
+Splitting the channel's gain between the stages at the top code showed why.
+At slow_hot the input stage is flat within 0.6 dB over the band, while the
+gain stage peaks near 12 GHz and falls 2 dB to 8 GHz and 3.5 dB to 20 GHz. At
+fast_cold the input stage rises 2.4 dB towards 20 GHz and the gain stage
+varies 2.5 dB, so the coils that flatten one corner tilt the other.
+
+11 Supply-end resistor of the gain stage
+----------------------------------------
+
+A larger supply-end rppd in the gain-stage load damps the gain stage's peak.
+With the coils held, 10 ohm in place of 2.5 ohm took 0.9 dB off the peak near
+12 GHz at slow_hot and only 0.3 dB off the 20 GHz edge, the lowest point. At
+fast_cold it lowered the whole band by about 0.6 dB and the 8 GHz edge by
+0.7 dB, which a longer L22 gives back. The figures below are at the top code
+(L13, L12 and L11 unchanged at 0.9, 0.12 and 4.0 nH). The 2.5 and 6.7 ohm rows
+are on the core of section 9, with the resistor altered in its extracted
+netlist, and the 10 ohm rows on the core redrawn with it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Supply end, coils (L23, L22, L21, nH)
+     - Ripple, slow_hot
+     - Ripple, fast_cold
+     - Least gain, slow_hot
+   * - 2.5 ohm, 0.26, 0.18, 0.22
+     - 2.79 dB
+     - 2.30 dB
+     - 15.37 dB
+   * - 6.7 ohm, 0.26, 0.18, 0.22
+     - 2.44 dB
+     - 2.39 dB
+     - 15.20 dB
+   * - 10 ohm, 0.26, 0.18, 0.22
+     - 2.22 dB
+     - 2.40 dB
+     - 15.07 dB
+   * - 10 ohm, 0.26, 0.20, 0.22
+     - 2.30 dB
+     - 2.26 dB
+     - 15.05 dB
+   * - 10 ohm, 0.26, 0.20, 0.24
+     - 2.37 dB
+     - 2.03 dB
+     - 14.96 dB
+
+The supply end was first drawn at 10 ohm (20 um by 0.5 um) with coils of
+0.26, 0.20 and 0.22 nH. The sparam bench then gave ripples of 1.95, 1.84,
+2.30 and 2.26 dB at typical, slow_cold, slow_hot and fast_cold, but the p1db
+bench gave -10.12 dBm at slow_hot against the -10 dBm limit, where the core
+of section 8 gave -9.31 dBm (``signoff sim signoff/licwave.toml sparam`` and
+``p1db`` at the four corners, 2026-12-21). The gain stage compresses at its
+input, so its output compression falls with its own gain at 14 GHz, and the
+damping had taken 0.7 dB of that gain at slow_hot. The supply end is now
+6.7 ohm (30 um by 0.5 um, 23 mV at the stage's 3.5 mA a side) in the
+schematic and the layout, with coils of 0.26, 0.18 and 0.22 nH, which trades
+part of the ripple margin for compression. The table below gives the channel
+as it stands, from the committed benches on the extracted core (``signoff sim
+signoff/licwave.toml BENCH --corner typical,slow_cold,slow_hot,fast_cold``,
+2026-12-21).

@@ -138,3 +138,16 @@ four corners with no transient operating point, in 2 min 26 s at fast_cold
 and 2 min 30 s at slow_hot. The margin is not understood, so a later change
 to any cell can bring the stall back. A ``.nodeset`` for the tail and cascode nodes in the dc bench is the
 next step if it does.
+
+9 Ripple on the core as drawn
+-----------------------------
+
+With every unit of the drawn array its own device, the extracted channel
+missed the 2.5 dB ripple target at slow_hot (3.016 dB) and at fast_cold. The
+output lines were shortened in the layout, and the supply-end rppd (RSP and
+RSN) was raised from 2.5 ohm (80 um by 0.5 um) to 6.7 ohm (30 um by 0.5 um),
+which damps the stage's peak near 12 GHz at slow_hot. The coils were then
+retuned. At 10 ohm the ripple had more margin, but the stage's gain at
+14 GHz fell far enough to take the output compression at slow_hot under its
+limit. Sections 8 to 11 of the licwave_core design failures give the
+attempts and the figures.
