@@ -229,3 +229,78 @@ part of the ripple margin for compression. The table below gives the channel
 as it stands, from the committed benches on the extracted core (``signoff sim
 signoff/licwave.toml BENCH --corner typical,slow_cold,slow_hot,fast_cold``,
 2026-12-21).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow_cold
+     - slow_hot
+     - fast_cold
+   * - least gain, top code, 8 to 20 GHz
+     - 18.77 dB
+     - 20.08 dB
+     - 15.20 dB
+     - 21.81 dB
+   * - ripple, top code
+     - 2.09 dB
+     - 2.00 dB
+     - 2.44 dB
+     - 2.39 dB
+   * - noise figure, greatest in the band
+     - 3.91 dB
+     - 3.35 dB
+     - 5.08 dB
+     - 2.78 dB
+   * - input return loss, every code
+     - -15.88 dB
+     - -16.35 dB
+     - -9.15 dB
+     - -14.17 dB
+   * - output 1 dB compression
+     - not rerun
+     - not rerun
+     - -9.84 dBm
+     - not rerun
+   * - smallest and largest code step
+     - 2.19, 2.52 dB
+     - no operating point
+     - 2.19, 2.53 dB
+     - 2.19, 2.52 dB
+   * - greatest HBT VCE
+     - 1.379 V
+     - no operating point
+     - 1.341 V
+     - second pass stalled
+
+The slow_cold column of the sparam bench covers codes 1 to 7 (section 12).
+The core bench gives 15.55 dB at slow_hot (``signoff run
+signoff/licwave_core.toml``, 2026-12-21, SIGNOFF PASS).
+
+12 Operating points at slow_cold
+--------------------------------
+
+At slow_cold the sparam bench's operating point at code 0 failed dynamic
+gmin, true gmin and source stepping, and its transient operating point ran
+for 20 minutes without an answer, so that run was stopped. The first
+operating point of the dc and codes benches failed the same way at
+slow_cold, and the dc bench's second pass at fast_cold (2.75 V, 85 C) failed
+at its first state. Rerunning the slow_cold decks with other gain-stage
+netlists showed that this did not start with the supply end:
+
+=====================================================  =======================
+Core netlist at slow_cold                              First operating point
+=====================================================  =======================
+as drawn before section 9 (2.5 ohm, seven columns)     fails in dc and codes
+section 9 (2.5 ohm, four columns)                      fails in dc and codes
+10 ohm supply end                                      fails in dc, converges
+                                                       in codes
+6.7 ohm supply end                                     fails in dc and codes
+=====================================================  =======================
+
+In the sparam deck alone, the 6.7 ohm supply end failed at code 0 drawn at
+two positions, and at code 0, 2 or 5 with the width set to 24, 27, 28, 29,
+32 or 33 um in its extracted netlist. The 10 ohm core passed every code
+there. The failure follows small changes in the netlist, as in sections 5,
+8 and 9 of the convergence note, and it is open.
