@@ -302,5 +302,5 @@ section 9 (2.5 ohm, four columns)                      fails in dc and codes
 In the sparam deck alone, the 6.7 ohm supply end failed at code 0 drawn at
 two positions, and at code 0, 2 or 5 with the width set to 24, 27, 28, 29,
 32 or 33 um in its extracted netlist. The 10 ohm core passed every code
-there. The failure follows small changes in the netlist, as in sections 5,
-8 and 9 of the convergence note, and it is open.
+there. The failure follows small changes in the netlist, as in sections 5 and 9
+of the note on operating-point convergence, and it is open.
