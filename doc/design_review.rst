@@ -332,3 +332,159 @@ specification, the lock and the project as landed. It gave the cases below.
        npn13G2 footprint without the emitter window, so the extraction holds
        no device there.
      - core_gain row; LVS of the core
+
+5 Review of the drawn core
+==========================
+
+The core as drawn was read again as a design review: the layout scripts and
+the sign-off's extracted netlist, the leaf netlists, the benches, the
+measurement code and its tests, the det_out waveform of the typical testmode
+run, and one clean-clone CI run. It gave the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 32 15
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - D1
+     - The sign-off's extraction rebuilds every parallel group of 5 or 7
+       Nx = 1 gain-stage units as one Nx = 5 or Nx = 7 device, with less
+       substrate capacitance and one mismatch draw. With the units split
+       back, the gain ripple at slow_hot is 3.016 dB against 3 dB.
+     - high
+     - ``make asdrawn`` runs ``signoff extract`` and ``layout/asdrawn.py``,
+       which splits each merged group back into its Nx = 1 units where the
+       schematic holds exactly that many on the same nodes (210 HBTs, as
+       Magic finds emitters). Both configurations sign off on that netlist
+       with ``extracted``, and the crossed-feedback fault rebuilds it. The
+       load-side units of the array are gathered into four columns a side,
+       so eight output lines cross the array in place of fourteen, and the
+       gain stage's supply end and coils were re-tuned
+       (the gain stage's design-failure notes). @D1RUN@
+     - sparam and codes at the four corners on the as-drawn netlist;
+       ``tests/test_asdrawn.py`` counts 91 drawn units a side in the GDS
+   * - D2
+     - Power-up overstressed HBTs: the channel bench ramped its supplies in
+       1 ns, and the detector's sinks hang on vmf behind 84 ns.
+     - medium
+     - The supplies and iref rise together in 1 us or longer, an operating
+       condition. ``benches/powerup.sp`` ramps them so, with no tone, and
+       prints the greatest VCE of every HBT over the run. vmf was not made
+       faster: both ways tried raised the detector's replica cascode over
+       1.5 V during the ramp (the detector's design-failure notes, note 26).
+       @D2RUN@
+     - powerup_vce row at the four corners
+   * - D3
+     - The power-up settling figures took their final values from the
+       reading window, so an unsettled node read settled.
+     - medium
+     - powerup.sp takes each final value from an operating point of the
+       same netlist in the same deck and prints the time after which each
+       bias node and det_out stay within 1 % of it. The channel bench starts
+       from its operating point with DC sources and prints how far its
+       gains and bias nodes move in its reading windows.
+     - powerup bench; channel bench's moves
+   * - D4
+     - The detector follower's current-sense loop had no stability bench.
+     - low
+     - ``benches/det_loop.sp`` breaks the loop at M7's gate through 1 GH
+       and 1 F and prints the loop gain at rest, the phase margin and the
+       gain margin. @D4RUN@
+     - detector_loop_margin row (at least 45 deg) at the four corners
+   * - D5
+     - Test-mode readings of the top codes still moved 1.3 to 3.1 % over the
+       last nanosecond of the tone at typical.
+     - medium
+     - The tone lasts 10 ns at codes 0 to 5 and 12 ns at codes 6 and 7, and
+       the bench prints each reading's move over its last nanosecond as a
+       share of the reading. @D5RUN@
+     - testmode_settled row (at most 1 %) at the four corners
+   * - D6
+     - The common-mode stability picks over codes and frequency were
+       untested.
+     - medium
+     - Tests with Scc that differs by code and by frequency, the worst at
+       either band edge and at either of two codes, with k 1.25625 and
+       mu 1.1111 worked out by hand and k 1.8325 and mu 1.3105 typed in.
+       A min swapped for a max over codes or over frequency fails them.
+     - pytest (``tests/test_post.py``)
+   * - D7
+     - gain_switch is drawn but the channel simulated its schematic.
+     - low
+     - Not closed. Given its layout key, the channel's operating points at
+       slow_cold failed with the extraction in every setting tried, while
+       the schematic converges (the convergence note, section 11). The
+       channel keeps the schematic, the item is listed in
+       ``signoff/pending``, and the README says so.
+     - ``signoff/pending``; the convergence note's one-state runs
+   * - D8
+     - Stale and untagged figures in this table, the stretch miss in no
+       printed list, and a fixed kit path in the register's netlist script.
+     - low
+     - R6, L2, L3 and L8 are refreshed from the run named in each. The
+       stretch miss is listed in ``signoff/pending`` with its figure.
+       ``logic/netlist_to_spice.py`` stops when PDK_ROOT is unset.
+     - this table; the pending list; ``tests/test_logic_netlist.py``
+   * - D9
+     - ``make mc`` started eight simulations at once, with no way to limit
+       them.
+     - low
+     - ``JOBS`` reaches every signoff call as ``-j``.
+     - ``make -n mc JOBS=2``
+
+6 Review of the plan for the core as drawn, the model and the datasheet
+=======================================================================
+
+The plan for the core as drawn and the two pieces of work after it was read
+against the specification, the earlier reviews and the sign-off's help. It
+gave the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 32 15
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - Q1
+     - A layout fault rerun on a project-made extracted netlist would
+       simulate the clean netlist.
+     - high
+     - One make target (``asdrawn``) goes from the GDS through
+       ``signoff extract`` to the split netlist, the crossed-feedback
+       fault's build names it, and ``make layout``, which the undrawn-unit
+       fault builds, leaves it out.
+     - faults check of ``signoff/licwave.toml``
+   * - Q2
+     - The interstage node is not labelled in the layout's top cell, so a
+       model that probes it stops under a layout fault.
+     - high
+     - Not built yet: it comes with the model, whose rows and fault are
+       listed in ``signoff/pending``.
+     - model_agreement row and its fault, pending
+   * - Q3
+     - A 1 us supply ramp under a 14 GHz tone would take hours a corner.
+     - high
+     - The channel bench starts from its operating point, and power-up has
+       its own bench without a tone. @Q3RUN@
+     - main_function rows; the powerup bench's time
+   * - Q4
+     - CI was over its CPU aim and the plan adds benches.
+     - medium
+     - Each new bench was timed at the four corners before it went in; the
+       CI run's CPU minutes are given below.
+       @Q4RUN@
+     - each closing note's CPU table
+   * - Q5
+     - No whole-channel row can be tagged extracted while the detector and
+       the register have no layout.
+     - medium
+     - Not built yet: the datasheet keeps the sign-off's tag and says which
+       cells each row simulates extracted.
+     - the datasheet's results, pending

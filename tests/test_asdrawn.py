@@ -16,7 +16,7 @@ ASDRAWN = ROOT / "build" / "asdrawn" / "licwave_core.spice"
 
 # gain-stage array: 13 rows of 14 columns at 7.1 um, these columns on the p side
 PITCH_X = 7.1
-P_COLUMNS = {0, 3, 4, 7, 8, 11, 12}
+P_COLUMNS = {0, 2, 5, 7, 9, 10, 12}
 UNITS_A_SIDE = 91
 
 SCHEMATIC = """

@@ -85,13 +85,16 @@ The layout pictures are the drawn core and gain_switch of 2026-12-20.
 ## 2 Use
 
 `make typical` netlists the schematics, synthesises the register, draws the
-core and runs the S-parameter, noise and code benches at the typical corner,
-printing the gain of each code at 14 GHz. `make check` is the test command:
-it installs the Python packages, builds everything from source, runs the unit
-tests and `signoff run` on `signoff/licwave.toml` and
-`signoff/licwave_core.toml`, and prints the pending list. `.ci/run` calls it.
+core, writes its extracted netlist with every unit as drawn and runs the
+S-parameter, noise and code benches at the typical corner, printing the gain
+of each code at 14 GHz. `make check` is the test command: it installs the
+Python packages, builds everything from source, runs the unit tests and
+`signoff run` on `signoff/licwave.toml` and `signoff/licwave_core.toml`, and
+prints the pending list. `.ci/run` calls it.
 
-The other targets are listed below.
+The other targets are listed below. `JOBS=N` on any of them passes `-j N` to
+signoff, so that `make mc JOBS=2` runs two simulations at a time; without it
+signoff takes every core.
 
 | Target | Work |
 |---|---|
@@ -99,6 +102,7 @@ The other targets are listed below.
 | `make mc VDD=2.25 TEMP=-40` | the 30 fixed-seed mismatch samples of the code bench |
 | `make testmode` | the test-access bench at typical |
 | `make layout` | the GDS of the core and of gain_switch from `layout/licwave_core.tcl` and `layout/gain_switch.tcl` |
+| `make asdrawn` | the core's extracted netlist from `signoff extract`, with every gain-stage unit split back into its own device by `layout/asdrawn.py` |
 | `make core` | the core and gain_switch drawn, their DRC, LVS, extraction and core bench at every corner, the extracted sparam bench at typical, and the layout pictures |
 | `make crossed` | each block's shortest bench at the crossed corners of `benches/crossed_corners.toml` |
 | `make plots` | the gain, match and noise curves of the extracted core at typical |
@@ -106,8 +110,8 @@ The other targets are listed below.
 
 One bench is rerun at one corner with
 `signoff sim signoff/licwave.toml BENCH --corner typical`. Every whole-channel
-bench simulates the extracted core; `--schematic` runs the schematic of the
-core instead, without its estimated wire loads.
+bench simulates the extracted core as drawn; `--schematic` runs the schematic
+of the core instead, without its estimated wire loads.
 
 ## 3 Tools
 
