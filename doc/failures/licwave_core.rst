@@ -303,4 +303,12 @@ In the sparam deck alone, the 6.7 ohm supply end failed at code 0 drawn at
 two positions, and at code 0, 2 or 5 with the width set to 24, 27, 28, 29,
 32 or 33 um in its extracted netlist. The 10 ohm core passed every code
 there. The failure follows small changes in the netlist, as in sections 5 and 9
-of the note on operating-point convergence, and it is open.
+of the note on operating-point convergence.
+
+Every run of this section simulated the drawn gain switch's extraction, which
+the channel's configuration then named. With its schematic in its place (the
+note on operating-point convergence, section 11), the 6.7 ohm core converged
+in every state of sparam, dc and codes at slow_cold (``signoff sim
+signoff/licwave.toml sparam dc codes --corner slow_cold --samples 0``,
+2026-12-21): ripple 2.00 dB, least gain 20.08 dB, S11 -16.35 dB, greatest VCE
+1.341 V, steps 2.19 to 2.52 dB.
