@@ -154,8 +154,8 @@ prints it. The Python model, the OpenROAD flow of the register and
 figure at 14 GHz is listed with its figure. The channel simulates
 gain_switch as its schematic, because its extraction stops the operating
 points at slow_cold (the design-failure note on operating-point convergence,
-section 11); the drawn
-gain_switch signs off with the core in `signoff/licwave_core.toml`.
+section 11). The drawn gain_switch signs off with the core in
+`signoff/licwave_core.toml`.
 
 Three planted faults are in place: a stage-one feedback crossed to the
 opposite output in the schematic and the layout alike (it must fail
