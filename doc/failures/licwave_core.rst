@@ -275,8 +275,13 @@ signoff/licwave.toml BENCH --corner typical,slow_cold,slow_hot,fast_cold``,
      - second pass stalled
 
 The slow_cold column of the sparam bench covers codes 1 to 7 (section 12).
-The core bench gives 15.55 dB at slow_hot (``signoff run
-signoff/licwave_core.toml``, 2026-12-21, SIGNOFF PASS).
+The p1db bench was run at slow_hot alone with this supply end. The 30
+mismatch samples of the codes bench at 2.25 V and -40 C (``signoff sim
+signoff/licwave.toml codes --corner typical --samples 30 --at vdd=2.25 --at
+temp=-40``, 2026-12-21) give steps of 2.01 to 2.67 dB and a range of at least
+16.67 dB, every operating point converging. The core bench gives 15.55 dB at
+slow_hot (``signoff run signoff/licwave_core.toml``, 2026-12-21, SIGNOFF
+PASS).
 
 12 Operating points at slow_cold
 --------------------------------
