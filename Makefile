@@ -20,7 +20,7 @@ NETLISTS := $(patsubst %,build/xschem/%.spice,$(LEAVES))
 
 BENCHES := sparam codes p1db testmode channel dc power
 CORNERS := typical,slow_cold,slow_hot,fast_cold
-PIP_PACKAGES := numpy scipy scikit-rf matplotlib pytest
+PIP_PACKAGES := numpy scipy scikit-rf matplotlib pytest klayout
 
 .PHONY: all install netlist logic layout asdrawn core plots sheets typical corners mc testmode crossed test check clean
 

@@ -63,9 +63,9 @@ The first reading gave the cases in the table below.
      - det_out into 10 pF and eight codes at 14 GHz overrun the run limit.
      - high
      - Follower with a current-sensing pull-down on det_out. testmode gates
-       its tone on for 10 ns a code in 32 ns windows, 80 ns of tone in all,
-       and the channel bench 15 ns. A corner still takes 12 to 13 CPU
-       minutes on the schematic, over the plan's aim.
+       its tone on for 10 ns at codes 0 to 5 and 12 ns at codes 6 and 7,
+       84 ns of tone in all, and the channel bench, which starts from its
+       operating point, 8.95 ns. @R6RUN@
      - testmode and channel print rf_time_ns
    * - R7
      - Gain-stage gain budgeted from IC/VT; with re, rb and the emitter-node
@@ -193,7 +193,7 @@ one clean-clone CI run. It gave the cases below.
        follower to 1.506 V at det_en's rise. testmode prints the greatest VCE
        of every HBT over its run, and det_step prints the follower's VCE at
        enable and over the step. The sense loop's step response is shown by
-       det_step: overshoot at most 2.6 % (extracted core, 2026-12-20).
+       det_step and its loop gain by det_loop. @L2RUN@
      - testmode_vce and detector_overshoot rows
    * - L3
      - Testmode readings taken before det_out settles after each code
@@ -202,7 +202,8 @@ one clean-clone CI run. It gave the cases below.
      - A replica pair sees the output's common-mode step through the same
        coupling, the mirror line is filtered, and the zero-input value is
        read before and after the tone and averaged. Each window prints how
-       far its reading moved over its last 2 ns. The old bench also stepped
+       far its reading moved from the reading 1 ns before it, and the tone
+       readings also as a share of the reading. @L3RUN@ The old bench also stepped
        20 to 40 ps through the 14 GHz tone and under-read it (2.39 mV against
        15.68 mV at 1 ps in det_tone); the tone is now integrated at about
        9 ps steps.
@@ -258,9 +259,9 @@ one clean-clone CI run. It gave the cases below.
        dummies are drawn without emitter windows, because 38 shorted dummy
        HBTs in the extracted core made the sparam operating point fail in
        about one state in a hundred (section 9 of the convergence note).
-       The sparam and testmode decks give each gmin step 200 Newton
-       iterations, which converged the states that still failed (section
-       10).
+       The sparam, codes, testmode, channel and power-up decks give each
+       gmin step 200 Newton iterations, which converged the states that
+       still failed (section 10). @L8RUN@
      - CI wall time in the closing note
    * - L9
      - make mc passed two parameters to one --at.

@@ -126,7 +126,7 @@ The project needs the following tools on PATH.
 | KLayout with its Python module | the kit's npn13G2 PCells, EXTBlock on the rppd, the layout picture |
 | Yosys with read_slang | synthesis of the register to sg13g2 cells |
 | Icarus Verilog | the register's self-checking bench |
-| Python 3 with numpy, scipy, scikit-rf, matplotlib, pytest | measurement code and tests |
+| Python 3 with numpy, scipy, scikit-rf, matplotlib, pytest, klayout | measurement code, the as-drawn netlist, layout scripts and tests |
 
 The kit is read from `$PDK_ROOT/ihp-sg13g2`.
 
