@@ -61,9 +61,11 @@ Each block ran its shortest bench once: dc for the bias and the collector-
 emitter voltages of every block, stage_gain for both stages, codes for the
 gain switch and the segment array, and det_step for the detector. The
 register is the kit's standard cells and was not run at the crossings. The
-run was ``make crossed`` of 2026-12-20 on the extracted core with RB2 at
-2.3 kohm and the row-end dummies drawn without emitters. Every crossing
-finished and no row was missed.
+run was ``make crossed JOBS=4`` of 2026-12-21 on the core extracted with
+every gain-stage unit its own device, the load-side units in four columns a
+side, the 6.7 ohm supply end of the gain stage and its retuned coils, with
+gain_switch, the detector and the register as schematics. It took 12 min
+wall and 40 CPU minutes. Every crossing finished and no row was missed.
 
 .. list-table::
    :header-rows: 1
@@ -79,54 +81,59 @@ finished and no row was missed.
      - detector overshoot
    * - fast_low_hot
      - 1.443 V
-     - 17.61 dB
-     - 2.49 dB
+     - 17.47 dB
+     - 2.18 dB
      - -14.30 dB
      - 4.48 dB
-     - 1.010
-     - 2.18 to 2.53 dB
+     - 1.014
+     - 2.19 to 2.52 dB
      - 0.28 %
    * - fast_high_hot
      - 1.443 V
-     - 17.78 dB
-     - 2.54 dB
-     - -14.48 dB
-     - 4.44 dB
-     - 1.009
-     - 2.18 to 2.53 dB
+     - 17.63 dB
+     - 2.23 dB
+     - -14.47 dB
+     - 4.45 dB
+     - 1.014
+     - 2.19 to 2.52 dB
      - 0.17 %
    * - slow_high_cold
      - 1.341 V
-     - 20.37 dB
-     - 2.36 dB
-     - -17.41 dB
+     - 20.15 dB
+     - 2.04 dB
+     - -17.43 dB
      - 3.33 dB
-     - 1.011
-     - 2.18 to 2.54 dB
+     - 1.016
+     - 2.19 to 2.52 dB
      - 1.89 %
    * - slow_passives
      - 1.451 V
-     - 23.48 dB
-     - 2.79 dB
+     - 23.29 dB
+     - 2.49 dB
      - -16.24 dB
      - 2.55 dB
-     - 1.006
-     - 2.18 to 2.53 dB
+     - 1.011
+     - 2.19 to 2.52 dB
      - 1.94 %
    * - fast_passives
      - 1.458 V
-     - 14.40 dB
-     - 2.17 dB
-     - -12.08 dB
+     - 14.19 dB
+     - 1.87 dB
+     - -12.09 dB
      - 5.48 dB
-     - 1.017
-     - 2.19 to 2.54 dB
+     - 1.022
+     - 2.19 to 2.53 dB
      - 0.18 %
 
 3 Failures and margins
 ======================
 
-No case fails at a crossing now. The runs before gave these failures:
+No case fails at a crossing now. With the units split back as drawn and the
+drawn gain_switch simulated extracted, the dc bench's operating points
+failed at fast_high_hot (every method down to the transient one), before the
+channel's configuration returned to gain_switch's schematic (the
+design-failure note on operating-point convergence, section 11). The runs
+before gave these failures:
 
 - At fast_passives the gain stage's input pair saw 1.509 V between
   collector and emitter in the dc bench's pass at 2.75 V and 85 C, at the
@@ -139,5 +146,5 @@ No case fails at a crossing now. The runs before gave these failures:
   failed on the stage ripple at fast_passives (3.23 dB) and did not finish
   the operating points of dc and codes at slow_passives.
 
-The thinnest margin of the table is the stage bench's noise figure at
-fast_passives, 5.48 dB against 5.5 dB, with its least gain of 14.40 dB.
+The thinnest margin of the table is still the stage bench's noise figure at
+fast_passives, 5.48 dB against 5.5 dB, with its least gain of 14.19 dB.
