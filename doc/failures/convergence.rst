@@ -338,3 +338,23 @@ cross-coupled PMOS pair of each level shifter, which has a second, unstable
 DC solution that gmin stepping can settle near. A level shifter without
 positive feedback at DC, or a weak keeper that sets its state, is the fix to
 try next.
+
+12 The crossed-feedback copy at slow_hot
+----------------------------------------
+
+In the clean-clone CI run at 96e17ce (2026-12-21), on the core with the
+gain stage's 6.7 ohm supply end, the crossed-feedback fault's copy of the
+sparam deck solved codes 7 to 1 at slow_hot and then failed the operating
+point at code 0 in dynamic and true gmin stepping and in source stepping,
+and fell to the transient operating point. Without a value at that corner
+the fault is not counted as caught. The clean deck converged at every code
+and corner in the same run.
+
+One-state copies of that deck (the fault's own netlist, code 0, ``op`` in
+place of ``sp``, 150 s allowed) were run on 2026-12-21. With ngspice's gmin
+steps the state did not converge in 150 s. With gmin steps of a factor of 3,
+5 or 7, and with a junction gmin of 1e-9 S and factor 5, it converged in 37
+to 41 s. The clean sparam deck was not rerun with another factor at the four
+corners, and section 11 shows that a factor that mends one state can break
+another, so the deck keeps ngspice's factor and the fault is listed in
+``signoff/pending``.
