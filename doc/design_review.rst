@@ -65,7 +65,8 @@ The first reading gave the cases in the table below.
      - Follower with a current-sensing pull-down on det_out. testmode gates
        its tone on for 10 ns at codes 0 to 5 and 12 ns at codes 6 and 7,
        84 ns of tone in all, and the channel bench, which starts from its
-       operating point, 8.95 ns. @R6RUN@
+       operating point, 8.95 ns. A corner takes 14 to 16 minutes of one thread on the
+       extracted core (the CI run at 79cddce), over the plan's aim.
      - testmode and channel print rf_time_ns
    * - R7
      - Gain-stage gain budgeted from IC/VT; with re, rb and the emitter-node
@@ -193,7 +194,8 @@ one clean-clone CI run. It gave the cases below.
        follower to 1.506 V at det_en's rise. testmode prints the greatest VCE
        of every HBT over its run, and det_step prints the follower's VCE at
        enable and over the step. The sense loop's step response is shown by
-       det_step and its loop gain by det_loop. @L2RUN@
+       det_step and its loop gain by det_loop. Overshoot at most 2.6 % and phase margin at least 121.9 deg
+       (the clean-clone CI run at 79cddce (2026-12-21, extracted core, gain_switch, detector and register as schematics)).
      - testmode_vce and detector_overshoot rows
    * - L3
      - Testmode readings taken before det_out settles after each code
@@ -203,7 +205,9 @@ one clean-clone CI run. It gave the cases below.
        coupling, the mirror line is filtered, and the zero-input value is
        read before and after the tone and averaged. Each window prints how
        far its reading moved from the reading 1 ns before it, and the tone
-       readings also as a share of the reading. @L3RUN@ The old bench also stepped
+       readings also as a share of the reading. The greatest move of a
+       tone reading over its last nanosecond is 0.42 % (the CI run at
+       79cddce). The old bench also stepped
        20 to 40 ps through the 14 GHz tone and under-read it (2.39 mV against
        15.68 mV at 1 ps in det_tone); the tone is now integrated at about
        9 ps steps.
@@ -261,7 +265,9 @@ one clean-clone CI run. It gave the cases below.
        about one state in a hundred (section 9 of the convergence note).
        The sparam, codes, testmode, channel and power-up decks give each
        gmin step 200 Newton iterations, which converged the states that
-       still failed (section 10). @L8RUN@
+       still failed (section 10). The dc bench keeps ngspice's
+       defaults; with the drawn gain switch extracted its operating points
+       failed at slow_cold, so the channel keeps its schematic (section 11).
      - CI wall time in the closing note
    * - L9
      - make mc passed two parameters to one --at.
@@ -365,7 +371,11 @@ run, and one clean-clone CI run. It gave the cases below.
        load-side units of the array are gathered into four columns a side,
        so eight output lines cross the array in place of fourteen, and the
        gain stage's supply end and coils were re-tuned
-       (the gain stage's design-failure notes). @D1RUN@
+       (the gain stage's design-failure notes). On that netlist, in
+       the clean-clone CI run at 79cddce (2026-12-21), the ripple is 2.44 dB
+       at slow_hot, its worst corner, with a least gain of 15.20 dB, S11 of
+       -9.15 dB and op1db of -9.84 dBm there, and the 30 mismatch samples
+       give steps of 2.01 to 2.67 dB and a range of at least 16.67 dB.
      - sparam and codes at the four corners on the as-drawn netlist;
        ``tests/test_asdrawn.py`` counts 91 drawn units a side in the GDS
    * - D2
@@ -377,7 +387,9 @@ run, and one clean-clone CI run. It gave the cases below.
        prints the greatest VCE of every HBT over the run. vmf was not made
        faster: both ways tried raised the detector's replica cascode over
        1.5 V during the ramp (the detector's design-failure notes, note 26).
-       @D2RUN@
+       The greatest VCE over the
+       ramp is 1.438 V, on the detector's replica cascode at slow_cold
+       (the clean-clone CI run at 79cddce (2026-12-21, extracted core, gain_switch, detector and register as schematics)).
      - powerup_vce row at the four corners
    * - D3
      - The power-up settling figures took their final values from the
@@ -394,7 +406,9 @@ run, and one clean-clone CI run. It gave the cases below.
      - low
      - ``benches/det_loop.sp`` breaks the loop at M7's gate through 1 GH
        and 1 F and prints the loop gain at rest, the phase margin and the
-       gain margin. @D4RUN@
+       gain margin. The phase margin is 121.9 deg at fast_cold to 161.8 deg at
+       slow_hot, with a loop gain at rest of 0.4 to 3.2 dB
+       (the clean-clone CI run at 79cddce (2026-12-21, extracted core, gain_switch, detector and register as schematics)).
      - detector_loop_margin row (at least 45 deg) at the four corners
    * - D5
      - Test-mode readings of the top codes still moved 1.3 to 3.1 % over the
@@ -402,7 +416,8 @@ run, and one clean-clone CI run. It gave the cases below.
      - medium
      - The tone lasts 10 ns at codes 0 to 5 and 12 ns at codes 6 and 7, and
        the bench prints each reading's move over its last nanosecond as a
-       share of the reading. @D5RUN@
+       share of the reading. The greatest move is
+       0.42 % at slow_hot (the clean-clone CI run at 79cddce (2026-12-21, extracted core, gain_switch, detector and register as schematics)).
      - testmode_settled row (at most 1 %) at the four corners
    * - D6
      - The common-mode stability picks over codes and frequency were
@@ -473,14 +488,19 @@ gave the cases below.
      - A 1 us supply ramp under a 14 GHz tone would take hours a corner.
      - high
      - The channel bench starts from its operating point, and power-up has
-       its own bench without a tone. @Q3RUN@
+       its own bench without a tone. The channel bench
+       takes 3.5 min at its slowest corner and the power-up bench 3.3 min
+       (the CI run at 79cddce).
      - main_function rows; the powerup bench's time
    * - Q4
      - CI was over its CPU aim and the plan adds benches.
      - medium
      - Each new bench was timed at the four corners before it went in; the
        CI run's CPU minutes are given below.
-       @Q4RUN@
+       The CI run at 79cddce and the CPU
+       minutes of each bench are given in the closing note of this work; the
+       spec group alone needs about 200 CPU minutes against the aim of 100,
+       most of it in testmode, p1db and the 30 mismatch samples of codes.
      - each closing note's CPU table
    * - Q5
      - No whole-channel row can be tagged extracted while the detector and

@@ -30,51 +30,61 @@ sload rst_n ---+        |  det_en ------------------------+
 
 ## 1 Results
 
-The figures below simulate the drawn core extracted (capacitance from Magic),
-with the coils, gain_switch, the detector and the register as their
-schematics, at the four corners of the locked limits (typical 2.5 V 27 C,
-slow_cold 2.25 V -40 C, slow_hot 2.25 V 85 C, fast_cold 2.75 V -40 C). They
-come from the clean-clone CI run at commit 64a8f6b (2026-12-21, `signoff run
-signoff/licwave.toml`). The code rows are 30 fixed-seed mismatch samples at
-2.25 V and -40 C. Every CI run writes them again to
-`build/signoff/licwave/spec/table.md`; signoff tags them schematic because
-gain_switch, the detector and the register are not drawn. The target column
-is the design's margin at the worst corner.
+The figures below simulate the drawn core extracted (capacitance from Magic)
+with every gain-stage unit its own device as drawn, and the coils, gain_switch,
+the detector and the register as their schematics, at the four corners of
+the locked limits (typical 2.5 V 27 C, slow_cold 2.25 V -40 C, slow_hot
+2.25 V 85 C, fast_cold 2.75 V -40 C). They come from the clean-clone CI run
+at commit 79cddce (2026-12-21, `signoff run signoff/licwave.toml`). The code
+rows are 30 fixed-seed mismatch samples at 2.25 V and -40 C. Every CI run
+writes them again to `build/signoff/licwave/spec/table.md`. signoff tags them
+schematic because gain_switch, the detector and the register are simulated
+as schematics: the detector and the register are not drawn, and gain_switch
+is drawn but its extraction stops the slow_cold operating points (section 5).
+The target column is the design's margin at the worst corner, and the last
+three rows are the project's own.
 
 | Row | Limit | Typical | Worst | Where | Target | Status |
 |---|---|---|---|---|---|---|
-| Gain, top code, 8 to 20 GHz | at least 14 dB | 18.95 dB | 15.42 dB | slow_hot | | met |
-| Gain ripple, top code | at most 3 dB | 2.42 dB | 2.80 dB | slow_hot | 2.5 dB | met, target missed |
+| Gain, top code, 8 to 20 GHz | at least 14 dB | 18.77 dB | 15.20 dB | slow_hot | | met |
+| Gain ripple, top code | at most 3 dB | 2.09 dB | 2.44 dB | slow_hot | 2.5 dB | met |
 | Noise figure from .noise | at most 5.5 dB | 3.91 dB | 5.08 dB | slow_hot | | met |
 | Input return loss, every code | at most -8 dB | -15.88 dB | -9.15 dB | slow_hot | -9 dB | met |
-| Noise figure at 14 GHz (stretch) | at most 4.5 dB | 3.88 dB | 5.00 dB | slow_hot | | missed, stretch |
-| Phase spread at 14 GHz (stretch) | at most 5 deg | 2.71 deg | 4.03 deg | slow_hot | | met |
-| Rollett k and mu, differential | at least 1 | 18.0, 1.010 | 10.6, 1.007 | fast_cold | | met |
-| Rollett k and mu, common mode | at least 1 | 792, 1.023 | 718, 1.018 | fast_cold | | met |
-| Smallest and largest gain step | 1.5 to 3 dB | | 1.955, 2.785 dB | samples | | met |
-| Gain range at 14 GHz | at least 15 dB | | 16.26 dB | samples | | met |
-| Output 1 dB compression | at least -10 dBm | -7.78 dBm | -9.31 dBm | slow_hot | -9.5 dBm | met |
-| Detector cut for one code step | at least 25 % | 38.84 % | 38.84 % | typical | | met |
-| Detector reading at the lowest code | at least 2 mV | 5.52 mV | 2.17 mV | slow_hot | | met |
+| Noise figure at 14 GHz (stretch) | at most 4.5 dB | 3.89 dB | 5.01 dB | slow_hot | | missed, stretch |
+| Phase spread at 14 GHz (stretch) | at most 5 deg | 2.50 deg | 3.70 deg | slow_hot | | met |
+| Rollett k and mu, differential | at least 1 | 29.1, 1.016 | 17.8, 1.012 | fast_cold | | met |
+| Rollett k and mu, common mode | at least 1 | 1097, 1.028 | 1016, 1.023 | fast_cold | | met |
+| Smallest and largest gain step | 1.5 to 3 dB | | 2.013, 2.665 dB | samples | | met |
+| Gain range at 14 GHz | at least 15 dB | | 16.67 dB | samples | | met |
+| Output 1 dB compression | at least -10 dBm | -8.27 dBm | -9.84 dBm | slow_hot | -9.5 dBm | met, target missed |
+| Detector cut for one code step | at least 25 % | 38.51 % | 38.51 % | typical | | met |
+| Detector reading at the lowest code | at least 2 mV | 4.97 mV | 2.004 mV | slow_hot | | met, 0.2 % margin |
 | Greatest HBT VCE, every code | at most 1.5 V | 1.379 V | 1.443 V | fast_cold | 1.45 V | met |
 | Greatest HBT VCE in test mode | at most 1.5 V | 1.342 V | 1.441 V | slow_cold | 1.45 V | met |
 | Detector overshoot | at most 10 % | 0.65 % | 2.59 % | fast_cold | | met |
-| Whole channel, top code from the pins | at least 14 dB | 20.73 dB | 17.22 dB | slow_hot | | met |
-| Whole channel, gain range | at least 15 dB | 16.97 dB | | typical | | met |
+| Whole channel, top code from the pins | at least 14 dB | 20.32 dB | 16.79 dB | slow_hot | | met |
+| Whole channel, gain range | at least 15 dB | 16.96 dB | | typical | | met |
 | Power at 2.5 V | at most 60 mW | 38.82 mW | | | | met |
+| Greatest HBT VCE over a 1 us power-up | at most 1.5 V | 1.217 V | 1.438 V | slow_cold | | met |
+| Detector follower loop, phase margin | at least 45 deg | 133.5 deg | 121.9 deg | fast_cold | | met |
+| Test-mode reading move over its last ns | at most 1 % | 0.31 % | 0.42 % | slow_hot | | met |
+
+The supplies vdd and vdd_logic and the reference current iref must rise
+together in 1 us or longer. The power-up bench ramps them so and holds every
+HBT under 1.5 V over the whole run.
 
 The drawn core and the drawn gain_switch sign off together in
-`signoff/licwave_core.toml` with SIGNOFF PASS: DRC and LVS clean
-(106,480 um2 and 58,983 um2), and the core_gain row (both cells extracted,
-with the coils and the 100 ohm load) at least 15.78 dB at slow_hot against
-14 dB. At the crossed corners of `doc/crossed_corners.rst` every block
-meets its rows (`make crossed`, 2026-12-20). The greatest VCE there is
-1.458 V, on the gain stage's input pair at 2.75 V and 85 C with slow HBTs
-and fast passives.
+`signoff/licwave_core.toml`: DRC and LVS clean, and the core_gain row (both
+cells extracted, with the coils and the 100 ohm load) at least 15.55 dB at
+slow_hot against 14 dB (`signoff run signoff/licwave_core.toml`,
+2026-12-21, SIGNOFF PASS). At the crossed corners of
+`doc/crossed_corners.rst` every block meets its rows (`make crossed`,
+2026-12-21). The greatest VCE there is 1.458 V, on the gain stage's input
+pair at 2.75 V and 85 C with slow HBTs and fast passives.
 
 The gain curves below are from the extracted core at typical
-(`signoff sim signoff/licwave.toml sparam`, 2026-12-20, drawn by `make plots`).
-The layout pictures are the drawn core and gain_switch of 2026-12-20.
+(`signoff sim signoff/licwave.toml sparam`, 2026-12-21, drawn by `make plots`).
+The layout pictures are the drawn core and gain_switch of 2026-12-21.
 
 ![Gain at each code, input match and noise figure](doc/plots/gain_typical.png)
 
