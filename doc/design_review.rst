@@ -65,7 +65,7 @@ The first reading gave the cases in the table below.
      - Follower with a current-sensing pull-down on det_out. testmode gates
        its tone on for 10 ns at codes 0 to 5 and 12 ns at codes 6 and 7,
        84 ns of tone in all, and the channel bench, which starts from its
-       operating point, 8.95 ns. A corner takes 14 to 16 minutes of one thread on the
+       operating point, 8.95 ns. A corner takes 12 to 14 minutes of one thread on the
        extracted core (the CI run at 79cddce), over the plan's aim.
      - testmode and channel print rf_time_ns
    * - R7
@@ -489,7 +489,7 @@ gave the cases below.
      - high
      - The channel bench starts from its operating point, and power-up has
        its own bench without a tone. The channel bench
-       takes 3.5 min at its slowest corner and the power-up bench 3.3 min
+       takes 2.8 min at its slowest corner and the power-up bench 2.7 min
        (the CI run at 79cddce).
      - main_function rows; the powerup bench's time
    * - Q4
@@ -499,8 +499,8 @@ gave the cases below.
        CI run's CPU minutes are given below.
        The CI run at 79cddce and the CPU
        minutes of each bench are given in the closing note of this work; the
-       spec group alone needs about 200 CPU minutes against the aim of 100,
-       most of it in testmode, p1db and the 30 mismatch samples of codes.
+       spec group alone needed 166 CPU minutes against the aim of 100, most
+       of it in testmode, p1db and the 30 mismatch samples of codes.
      - each closing note's CPU table
    * - Q5
      - No whole-channel row can be tagged extracted while the detector and
