@@ -118,12 +118,19 @@ def test_gain_minimum_and_ripple_in_both_orders(tmp_path, rising):
     assert result["gain_ripple_db"] == pytest.approx(3.0, abs=1e-6)
 
 
+# Two-ports as S21, S11, S12, S22. TYPED_CASE is the review's complex case
+# (mu 1.3105, k 1.8325). HAND_CASE, worked by hand: delta 0.05, k 1.25625 and
+# mu 0.75 / 0.675 = 1.1111, both under TYPED_CASE's.
+TYPED_CASE = (2.5 * np.exp(1j * np.radians(80)), 0.6 * np.exp(-1j * np.radians(120)),
+              0.05 * np.exp(1j * np.radians(40)), 0.5 * np.exp(-1j * np.radians(60)))
+HAND_CASE = (2.0, 0.5, 0.1, 0.5)
+
+
 @pytest.mark.parametrize("worst", [0, 7])
 def test_worst_match_and_stability_over_the_codes(tmp_path, worst):
     s4_by_code = {code: single_ended(flat(2.0, sdd11=0.1)) for code in range(8)}
-    p = lambda magnitude, degrees: magnitude * np.exp(1j * np.radians(degrees))
     # mu 1.3105 and k 1.8325 at one code, with S11 at -4.44 dB
-    s4_by_code[worst] = single_ended(flat(p(2.5, 80), p(0.6, -120), p(0.05, 40), p(0.5, -60)))
+    s4_by_code[worst] = single_ended(flat(*TYPED_CASE))
     write_sparam_run(tmp_path, s4_by_code)
     result = post.sparam(tmp_path)
     assert result["s11_max_db"] == pytest.approx(-4.437, abs=1e-3)
@@ -134,21 +141,13 @@ def test_worst_match_and_stability_over_the_codes(tmp_path, worst):
 
 
 def test_common_mode_is_read_apart(tmp_path):
-    p = lambda magnitude, degrees: magnitude * np.exp(1j * np.radians(degrees))
-    scc = flat(p(2.5, 80), p(0.6, -120), p(0.05, 40), p(0.5, -60))
+    scc = flat(*TYPED_CASE)
     s4 = single_ended(flat(0.5, sdd11=0.05, sdd12=0.05, sdd22=0.05), scc)
     write_sparam_run(tmp_path, {code: s4 for code in range(8)})
     result = post.sparam(tmp_path)
     assert result["mu_cc_min"] == pytest.approx(1.3105, abs=1e-4)
     assert result["k_cc_min"] == pytest.approx(1.8325, abs=1e-4)
     assert result["gain_min_db"] == pytest.approx(-6.02, abs=0.01)
-
-
-# By hand: S11 = S22 = 0.5, S12 = 0.1, S21 = 2 gives delta 0.05, k 1.25625
-# and mu 0.75 / 0.675 = 1.1111, both under the 1.3105 and 1.8325 case.
-HAND_CASE = (2.0, 0.5, 0.1, 0.5)
-TYPED_CASE = (2.5 * np.exp(1j * np.radians(80)), 0.6 * np.exp(-1j * np.radians(120)),
-              0.05 * np.exp(1j * np.radians(40)), 0.5 * np.exp(-1j * np.radians(60)))
 
 
 def common_mode_with(points):
