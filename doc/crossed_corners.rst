@@ -65,7 +65,9 @@ run was ``make crossed JOBS=4`` of 2026-12-21 on the core extracted with
 every gain-stage unit its own device, the load-side units in four columns a
 side, the 6.7 ohm supply end of the gain stage and its retuned coils, with
 gain_switch, the detector and the register as schematics. It took 12 min
-wall and 40 CPU minutes. Every crossing finished and no row was missed.
+wall and 40 CPU minutes. Every crossing finished, and none of these four
+benches missed a row. The test-mode readings are not among them, and
+section 3 gives the one testmode run made at a crossing.
 
 .. list-table::
    :header-rows: 1
@@ -128,11 +130,38 @@ wall and 40 CPU minutes. Every crossing finished and no row was missed.
 3 Failures and margins
 ======================
 
-No case fails at a crossing now. With the units split back as drawn and the
-drawn gain_switch simulated extracted, the dc bench's operating points
-failed at fast_high_hot (every method down to the transient one), before the
-channel's configuration returned to gain_switch's schematic (the
-design-failure note on operating-point convergence, section 11). The runs
+The four benches above fail no case at a crossing now. testmode, run once
+at fast_passives on the same netlists, misses two rows that are met at
+the locked corners, as the table below gives (``signoff sim
+benches/crossed_corners.toml testmode --corner fast_passives``, 2026-12-21,
+7 min of one thread). The lowest code reads under 2 mV, while every code
+step still cuts the reading by well over 25 %. The other crossings were not
+run with testmode.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row at fast_passives
+     - Figure
+     - Limit
+   * - detector cut for one code step, least
+     - 42.68 %
+     - at least 25 %
+   * - detector reading at the lowest code
+     - 0.9694 mV
+     - at least 2 mV
+   * - greatest HBT VCE in test mode
+     - 1.269 V
+     - at most 1.5 V
+   * - greatest reading move over the last ns (code 0)
+     - 1.444 %
+     - at most 1 %
+
+With the units split back as drawn and the drawn gain_switch simulated
+extracted, the dc bench's operating points failed at fast_high_hot (every
+method down to the transient one), before the channel's configuration
+returned to gain_switch's schematic (the design-failure note on
+operating-point convergence, section 11). The runs
 before gave these failures:
 
 - At fast_passives the gain stage's input pair saw 1.509 V between

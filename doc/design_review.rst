@@ -509,3 +509,26 @@ gave the cases below.
      - Not built yet: the datasheet keeps the sign-off's tag and says which
        cells each row simulates extracted.
      - the datasheet's results, pending
+
+7 Review of the operating facts
+===============================
+
+The README was read against the register's RTL, the locked corners and the
+crossed runs, and gave the case below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 32 15
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - U1
+     - The README lacked the reset rule, register word, iref and vdd_logic,
+       so rst_n tied high can force an unknown code, and claimed crossed
+       rows met without testmode.
+     - low
+     - Facts added to sections 1 and 2, crossed claims narrowed.
+     - README, crossed-corner table

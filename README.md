@@ -69,18 +69,31 @@ three rows are the project's own.
 | Detector follower loop, phase margin | at least 45 deg | 133.5 deg | 121.9 deg | fast_cold | | met |
 | Test-mode reading move over its last ns | at most 1 % | 0.31 % | 0.42 % | slow_hot | | met |
 
-The supplies vdd and vdd_logic and the reference current iref must rise
-together in 1 us or longer. The power-up bench ramps them so and holds every
-HBT under 1.5 V over the whole run.
+iref takes 100 uA into the pin, and vdd_logic is 1.2 V (1.08 to 1.32 V at
+the corners). Every figure above is taken with these values. The supplies vdd
+and vdd_logic and the reference current iref must rise together in 1 us or
+longer. The power-up bench ramps them so and holds every HBT under 1.5 V over
+the whole run. rst_n must be held low while the supplies rise. The register
+has no power-on reset, so until rst_n has been low the gain may be forced to
+any code, code_in ignored and the detector turned on.
 
 The drawn core and the drawn gain_switch sign off together in
 `signoff/licwave_core.toml`: DRC and LVS clean, and the core_gain row (both
 cells extracted, with the coils and the 100 ohm load) at least 15.55 dB at
 slow_hot against 14 dB (`signoff run signoff/licwave_core.toml`,
-2026-12-21, SIGNOFF PASS). At the crossed corners of
-`doc/crossed_corners.rst` every block meets its rows (`make crossed`,
-2026-12-21). The greatest VCE there is 1.458 V, on the gain stage's input
-pair at 2.75 V and 85 C with slow HBTs and fast passives.
+2026-12-21, SIGNOFF PASS).
+
+At the crossed corners of `doc/crossed_corners.rst` the shortest bench of
+each block (dc, stage_gain, codes and det_step) meets its rows
+(`make crossed`, 2026-12-21). The greatest VCE there is 1.458 V, on the gain
+stage's input pair at 2.75 V and 85 C with slow HBTs and fast passives. The
+test-mode readings are not among those benches. One testmode run at
+fast_passives reads 0.97 mV at the lowest code, under the 2 mV that the
+locked corners hold, while every code step still cuts the reading by at
+least 42.7 %. Its code 0 reading moves 1.44 % over the last nanosecond of
+the tone, against the 1 % of the project's own row
+(`signoff sim benches/crossed_corners.toml testmode --corner fast_passives`,
+2026-12-21, the core extracted as drawn and the other cells as schematics).
 
 The gain curves below are from the extracted core at typical
 (`signoff sim signoff/licwave.toml sparam`, 2026-12-21, drawn by `make plots`).
@@ -93,6 +106,23 @@ The layout pictures are the drawn core and gain_switch of 2026-12-21.
 ![Drawn gain switch](doc/plots/gain_switch_layout.png)
 
 ## 2 Use
+
+The gain code is normally set on code_in[2:0], from 0 (lowest gain) to 7 (top
+code). A production tester can instead force the code and turn the detector
+on through the test-access register, whose five-bit word is given in the
+table below.
+
+| Bit | Order sent | Name | Reset value | Function |
+|---|---|---|---|---|
+| 4 | first | force | 0 | at 1 the segment lines follow the code in bits 2 to 0 and code_in[2:0] is ignored |
+| 3 | second | detect | 0 | drives det_en, so 1 turns the detector on |
+| 2 to 0 | third to fifth | code | 000 | the forced gain code, MSB first |
+
+While sload is low, sdata is shifted in on each rising edge of sclk, and the
+last five bits clocked in form the word. A rising edge of sload copies the
+word to the shadow register, which drives det_en and, when force is set, the
+segment lines. With force clear the code comes from code_in[2:0]. rst_n low
+clears both registers.
 
 `make typical` netlists the schematics, synthesises the register, draws the
 core, writes its extracted netlist with every unit as drawn and runs the
