@@ -134,9 +134,7 @@ The four benches above fail no case at a crossing now. testmode, run once
 at fast_passives on the same netlists, misses two rows that are met at
 the locked corners, as the table below gives (``signoff sim
 benches/crossed_corners.toml testmode --corner fast_passives``, 2026-12-21,
-7 min of one thread). The lowest code reads under 2 mV, while every code
-step still cuts the reading by well over 25 %. The other crossings were not
-run with testmode.
+7 min of one thread). The other crossings were not run with testmode.
 
 .. list-table::
    :header-rows: 1
@@ -161,8 +159,8 @@ With the units split back as drawn and the drawn gain_switch simulated
 extracted, the dc bench's operating points failed at fast_high_hot (every
 method down to the transient one), before the channel's configuration
 returned to gain_switch's schematic (the design-failure note on
-operating-point convergence, section 11). The runs
-before gave these failures:
+operating-point convergence, section 11). The runs before gave these
+failures:
 
 - At fast_passives the gain stage's input pair saw 1.509 V between
   collector and emitter in the dc bench's pass at 2.75 V and 85 C, at the

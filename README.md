@@ -88,12 +88,8 @@ each block (dc, stage_gain, codes and det_step) meets its rows
 (`make crossed`, 2026-12-21). The greatest VCE there is 1.458 V, on the gain
 stage's input pair at 2.75 V and 85 C with slow HBTs and fast passives. The
 test-mode readings are not among those benches. One testmode run at
-fast_passives reads 0.97 mV at the lowest code, under the 2 mV that the
-locked corners hold, while every code step still cuts the reading by at
-least 42.7 %. Its code 0 reading moves 1.44 % over the last nanosecond of
-the tone, against the 1 % of the project's own row
-(`signoff sim benches/crossed_corners.toml testmode --corner fast_passives`,
-2026-12-21, the core extracted as drawn and the other cells as schematics).
+fast_passives reads under 2 mV at the lowest code, and its figures are in
+section 3 of `doc/crossed_corners.rst`.
 
 The gain curves below are from the extracted core at typical
 (`signoff sim signoff/licwave.toml sparam`, 2026-12-21, drawn by `make plots`).
