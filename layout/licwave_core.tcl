@@ -157,11 +157,12 @@ wire m2 0.4 -9.0 -1.26 -9.0 -2.2
 stack -9.0 -2.2 2 3
 wire m3 0.6 -9.0 -2.2 -9.0 -20.0
 
-# tail collector to the pair emitters
+# tail collector to the pair emitters; the line starts at its via, 0.26 um
+# above the tail's emitter metal2, as Mn.e asks 0.24 um beside a wide line
 foreach s {-1 1} {
   set x [expr {$s * 6.6}]
   stack $x 1.23 1 2
-  wire m2 1.2 $x 1.0 $x 12.2
+  wire m2 1.2 $x 1.03 $x 12.2
 }
 
 # pair collectors to cascode emitters
@@ -521,10 +522,15 @@ set vss_y -75.0
 rect psubdiff [expr {$xc - 40.2}] [expr {$vss_y - 0.5}] [expr {$xc + 40.2}] [expr {$vss_y + 0.5}]
 rect psubdiffcont [expr {$xc - 40}] [expr {$vss_y - 0.3}] [expr {$xc + 40}] [expr {$vss_y + 0.3}]
 rect m1 [expr {$xc - 40}] [expr {$vss_y - 0.4}] [expr {$xc + 40}] [expr {$vss_y + 0.4}]
+# each row-end dummy's left metal1 line down to the rail, except the left pair
+# dummy's: it ends on the upper strip of the tail dummy below, which the tail
+# dummy's own line takes to the rail, because run on down it would pass 0.2 um
+# from that dummy's metal1 over 1.56 um, and M1.e asks 0.22 um there
 foreach {dx top} {19.8 -18.75 21.75 -32.75} {
   foreach s {-1 1} {
     set x [expr {$xc + $s * $dx - 2.7}]
-    rect m1 [expr {$x - 0.2}] $vss_y [expr {$x + 0.2}] $top
+    set foot [expr {$dx == 19.8 && $s == -1 ? -33.0 : $vss_y}]
+    rect m1 [expr {$x - 0.2}] $foot [expr {$x + 0.2}] $top
   }
 }
 wire m1 0.6 [expr {-$pitch_x - 2.7}] $sub_y [expr {-$pitch_x - 2.7}] $vss_y

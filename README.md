@@ -81,7 +81,11 @@ The drawn core and the drawn gain_switch sign off together in
 `signoff/licwave_core.toml`: DRC and LVS clean, and the core_gain row (both
 cells extracted, with the coils and the 100 ohm load) at least 15.55 dB at
 slow_hot against 14 dB (`signoff run signoff/licwave_core.toml`,
-2026-12-21, SIGNOFF PASS).
+2026-12-24, SIGNOFF PASS). That DRC does not report every space under the
+kit's wide-line rules M1.e and Mn.e, so on 2026-12-24 both drawn cells were
+also measured against those two rules with KLayout's separation check taken
+unshielded, by a script run by hand and not kept here: no space under either
+rule on Metal1 to Metal5.
 
 At the crossed corners of `doc/crossed_corners.rst` the shortest bench of
 each block (dc, stage_gain, codes and det_step) meets its rows
@@ -93,7 +97,8 @@ section 3 of `doc/crossed_corners.rst`.
 
 The gain curves below are from the extracted core at typical
 (`signoff sim signoff/licwave.toml sparam`, 2026-12-21, drawn by `make plots`).
-The layout pictures are the drawn core and gain_switch of 2026-12-21.
+The layout pictures are the drawn core of 2026-12-24 and the drawn gain_switch
+of 2026-12-21.
 
 ![Gain at each code, input match and noise figure](doc/plots/gain_typical.png)
 
